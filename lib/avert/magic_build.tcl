@@ -1,0 +1,28 @@
+# Magic build of one emitted cell
+
+# Read the cell name and its emitted script
+if {![info exists env(AVERT_CELL)] || ![info exists env(AVERT_SRC)]} {
+    puts stderr "magic_build: set AVERT_CELL and AVERT_SRC"
+    exit 1
+}
+set cell $env(AVERT_CELL)
+set src $env(AVERT_SRC)
+set magdir [expr {[info exists env(AVERT_MAGDIR)] ? $env(AVERT_MAGDIR) : "build/mag"}]
+set gdsdir [expr {[info exists env(AVERT_GDSDIR)] ? $env(AVERT_GDSDIR) : "build/gds"}]
+file mkdir $magdir $gdsdir
+
+# Draw into a fresh cell
+drc off
+load $cell -silent
+box 0 0 0 0
+if {[catch {source $src} message]} {
+    puts stderr "magic_build: $src: $message"
+    exit 1
+}
+
+# Write the views
+select top cell
+save [file join $magdir $cell]
+gds write [file join $gdsdir $cell]
+puts "magic_build: wrote [file join $gdsdir $cell].gds"
+quit -noprompt
