@@ -1,0 +1,51 @@
+# avert-dnl build
+
+CONFIG ?= trim8
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := trim8_unit trim8_res
+EMIT := avert emit -config cfg/$(CONFIG).tcl -xschem xschem/$(CONFIG) -magic magic/$(CONFIG)
+
+SCHEMATICS := $(CELLS:%=xschem/$(CONFIG)/%.sch)
+LAYOUTS := $(CELLS:%=magic/$(CONFIG)/%.tcl)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all test emit emit-check netlist gds signoff clean
+
+all: netlist gds
+
+# Run the unit tests
+test:
+	tclsh tests/all.tcl
+
+# Write the committed views from the configuration
+emit:
+	./$(EMIT)
+
+# Emit again into build/emit for the rebuilt comparison
+emit-check:
+	rm -rf build/emit
+	mkdir -p build/emit
+	ln -s ../../cfg build/emit/cfg
+	cd build/emit && ../../$(EMIT)
+
+netlist: $(NETLISTS)
+
+gds: $(GDS)
+
+build/netlist/%.spice: xschem/$(CONFIG)/%.sch lib/avert/xschem_netlist.sh
+	lib/avert/xschem_netlist.sh $< build/netlist
+
+build/gds/%.gds: magic/$(CONFIG)/%.tcl lib/avert/magic_build.tcl
+	mkdir -p build
+	AVERT_CELL=$* AVERT_SRC=$< magic -dnull -noconsole -rcfile $(MAGICRC) lib/avert/magic_build.tcl </dev/null >build/$*.magic.log 2>&1 \
+		|| { tail -20 build/$*.magic.log; exit 1; }
+	test -s $@
+
+# Run the whole sign-off
+signoff: netlist gds emit-check
+	signoff run signoff/$(CONFIG).toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+# Configuration reader tests
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require avert::config
+
+# Return the trim8 configuration text with one line replaced
+proc variant {key value} {
+    set channel [open [file join $::root cfg trim8.tcl] r]
+    set text [read $channel]
+    close $channel
+    return [regsub -line "^$key .*\$" $text "$key $value"]
+}
+
+test config-1.1 {the committed configuration reads} -body {
+    dict get [avert::config::read [file join $root cfg trim8.tcl]] src_l
+} -result 20
+
+test config-1.2 {a missing file fails} -body {
+    avert::config::read [file join $root tests cases no_such.tcl]
+} -returnCodes error -match glob -result {*does not exist}
+
+test config-1.3 {an unknown key fails with its line} -body {
+    avert::config::parse "[variant vdd 1.8]\nwidth 3\n" case
+} -returnCodes error -match glob -result {case:*: unknown key 'width'}
+
+test config-1.4 {a key given twice fails} -body {
+    avert::config::parse "[variant vdd 1.8]\nvdd 1.8\n" case
+} -returnCodes error -match glob -result {*'vdd' is given twice}
+
+test config-1.5 {a missing key fails} -body {
+    avert::config::parse [regsub -line {^src_w .*$} [variant vdd 1.8] {}] case
+} -returnCodes error -result {case: missing src_w}
+
+test config-1.6 {a garbled line fails} -body {
+    avert::config::read [file join $root tests cases garbled.tcl]
+} -returnCodes error -match glob -result {*garbled.tcl:3: expected 'key value'*}
+
+test config-1.7 {a word where a number belongs fails} -body {
+    avert::config::parse [variant i_unit twenty] case
+} -returnCodes error -match glob -result {*i_unit 'twenty' is not a number}
+
+test config-2.1 {the longest model bin passes} -body {
+    dict get [avert::config::parse [variant src_l 20.0] case] src_l
+} -result 20.0
+
+test config-2.2 {one grid step past the longest bin fails} -body {
+    avert::config::parse [variant src_l 20.005] case
+} -returnCodes error -match glob -result {*src_l 20.005 lies outside 0.15 to 20}
+
+test config-2.3 {one grid step under the narrowest width fails} -body {
+    avert::config::parse [variant sw_w 0.415] case
+} -returnCodes error -match glob -result {*sw_w 0.415 lies outside*}
+
+test config-2.4 {an off-grid length fails} -body {
+    avert::config::parse [variant res_l 37.001] case
+} -returnCodes error -match glob -result {*res_l 37.001 is not on the 0.005 um grid}
+
+test config-2.5 {a resistor width the kit lacks fails} -body {
+    avert::config::parse [variant res_w 0.7] case
+} -returnCodes error -match glob -result {*res_w 0.7 is not one of*}
+
+test config-2.6 {a cascode bias at the supply fails} -body {
+    avert::config::parse [variant v_cas 1.8] case
+} -returnCodes error -match glob -result {*v_cas 1.8 must lie below vdd 1.8}
+
+test config-2.7 {a cascode bias just under the supply passes} -body {
+    dict get [avert::config::parse [variant v_cas 1.79] case] v_cas
+} -result 1.79
+
+cleanupTests

@@ -1,0 +1,47 @@
+# avert-dnl
+
+avert-dnl sizes, draws and checks fine-coarse current-steering trim DACs on the SKY130 open PDK. Its tool, `avert`, is a Tcl program that runs under tclsh and drives ngspice, xschem and Magic. The first block is trim8, an 8-bit trim DAC at 1.8 V built from one unit current cell (source, cascode and two steering switches) and a ladder of unit res_xhigh_po resistors.
+
+## Commands
+
+| Command | What it does | State |
+|---|---|---|
+| `avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID and mismatch tables under data/sky130/ | not built yet |
+| `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | writes a sized configuration | not built yet |
+| `avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematics and Magic Tcl layouts of trim8_unit and trim8_res | built |
+| `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off | built |
+
+Until `avert size` exists, cfg/trim8.tcl holds provisional hand values. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
+
+## Set-up on a fresh machine
+
+The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic, Netgen and KLayout on the path. It also needs `signoff`, the sign-off tool, which the project uses as it is installed. Only the last line of `signoff run`, when it reads SIGNOFF PASS, means that a block is signed off. SIGNOFF OPEN means that every failure is an open item of signoff/pending.
+
+Run the main job:
+
+    make signoff CONFIG=trim8
+
+Run the tests:
+
+    make test
+
+`bash .ci/run` does both on a clean clone. It installs the Debian packages it needs (tcl, tcllib, make, patch, rsync), gives xschem a $HOME/.xschem folder, builds every netlist and layout from source, runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+
+## Tools
+
+Every tool that the specification names is served on this machine (ngspice 45, xschem, Magic 8.3, Netgen, KLayout 0.30, OpenVAF, tcllib 2.0), so none is replaced by a nearer one.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| avert | the tclsh entry point |
+| lib/avert/ | the tool's packages and the Magic layout bodies |
+| cfg/ | configurations |
+| xschem/trim8/, magic/trim8/ | emitted views, committed |
+| benches/ | ngspice benches that signoff runs |
+| signoff/ | trim8.toml, the locked trim8.limits.toml and pending |
+| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (patches) |
+| doc/ | the design review table and design notes |
+
+GDS, .mag files, netlists and extraction output are written under build/ and never committed.
