@@ -16,13 +16,6 @@ proc ::avert::layout::text {cell params header} {
     if {![dict exists $keys $cell]} {
         error "no layout generator for cell $cell"
     }
-    set body [file join $here magic $cell.tcl]
-    if {![file readable $body]} {
-        error "layout body $body is missing"
-    }
-    set channel [open $body r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
 
     # Write the header, the parameters, then the body without its title
     set out [list "# $header"]
@@ -32,6 +25,14 @@ proc ::avert::layout::text {cell params header} {
         }
         lappend out "set $key [dict get $params $key]"
     }
+    set body [file join $here magic $cell.tcl]
+    if {![file readable $body]} {
+        error "layout body $body is missing"
+    }
+    set channel [open $body r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+
     lappend out ""
     if {[string match "#*" [lindex $lines 0]]} {
         set lines [lrange $lines 1 end]
