@@ -1,5 +1,8 @@
 # Test runner
 set here [file dirname [file normalize [info script]]]
+if {[llength $argv]} {
+    set here [file normalize [lindex $argv 0]]
+}
 set tclsh [info nameofexecutable]
 
 # Read the listed misses, 'test-name reason' a line
