@@ -21,8 +21,13 @@ if {[catch {source $src} message]} {
 }
 
 # Write the views
+# Save from inside the folder, because a path in save renames the cell
 select top cell
-save [file join $magdir $cell]
+set here [pwd]
+set gdsdir [file normalize $gdsdir]
+cd $magdir
+save $cell
+cd $here
 gds write [file join $gdsdir $cell]
 puts "magic_build: wrote [file join $gdsdir $cell].gds"
 quit -noprompt
