@@ -54,8 +54,16 @@ test config-2.3 {one grid step under the narrowest width fails} -body {
 } -returnCodes error -match glob -result {*sw_w 0.415 lies outside*}
 
 test config-2.4 {an off-grid length fails} -body {
-    avert::config::parse [variant res_l 37.001] case
-} -returnCodes error -match glob -result {*res_l 37.001 is not on the 0.005 um grid}
+    avert::config::parse [variant src_l 19.997] case
+} -returnCodes error -match glob -result {*src_l 19.997 is not on the 0.005 um grid}
+
+test config-2.8 {a resistor length half a step off its grid fails} -body {
+    avert::config::parse [variant res_l 37.315] case
+} -returnCodes error -match glob -result {*res_l 37.315 is not on the 0.01 um grid}
+
+test config-2.9 {a resistor length on its grid passes} -body {
+    dict get [avert::config::parse [variant res_l 37.32] case] res_l
+} -result 37.32
 
 test config-2.5 {a resistor width the kit lacks fails} -body {
     avert::config::parse [variant res_w 0.7] case

@@ -2,7 +2,7 @@
 package provide avert::config 0.1
 
 namespace eval ::avert::config {
-    # key {kind low high} with lengths in um, current in A, voltage in V
+    # key {kind low high grid} with lengths in um, current in A, voltage in V
     variable schema {
         block  {name}
         i_unit {real 1e-12 1e-3}
@@ -14,7 +14,7 @@ namespace eval ::avert::config {
         sw_w   {length 0.42 100}
         sw_l   {length 0.15 20}
         res_w  {choice 0.35 0.69 1.41 2.85 5.73}
-        res_l  {length 0.5 1000}
+        res_l  {length 0.5 1000 0.01}
         v_cas  {real 0.0 5.0}
     }
     variable grid 0.005
@@ -98,14 +98,17 @@ proc ::avert::config::check {key value where} {
         }
         error "$where: $key $value is not one of [join [lrange $rule 1 end] {, }]"
     }
-    lassign $rule kind low high
+    lassign $rule kind low high step
+    if {$step eq ""} {
+        set step $grid
+    }
     if {$value < $low || $value > $high} {
         error "$where: $key $value lies outside $low to $high"
     }
     if {$kind eq "length"} {
-        set steps [expr {$value / $grid}]
+        set steps [expr {$value / $step}]
         if {abs($steps - round($steps)) > 1e-6} {
-            error "$where: $key $value is not on the $grid um grid"
+            error "$where: $key $value is not on the $step um grid"
         }
     }
     return $value
