@@ -1,0 +1,213 @@
+Unit cell output resistance and current
+=======================================
+
+The unit cell trim8_unit sinks I_U = 20 nA. A long source transistor sets the
+current, a cascode holds the source drain still, and one of two minimum-size
+switches steers the current to OUT or to DUMP. Every device is an nfet_01v8
+with its body on VSS.
+
+========  ============  ======  ======  ====
+Instance  Role          W (µm)  L (µm)  Gate
+========  ============  ======  ======  ====
+XMsrc     source        2.2     20      VB
+XMcas     cascode       1.0     4.0     VCAS
+XMon      output side   0.42    0.5     ON
+XMoff     dump side     0.42    0.5     ONB
+========  ============  ======  ======  ====
+
+The ports are VB, VCAS, ON, ONB, OUT, DUMP and VSS, in that order.
+
+Bench
+-----
+
+The bench benches/unit.sp biases the cell by hand. An ideal 20 nA reference
+flows into a replica unit with ON high and OUT tied to VB, so the reference
+branch has the same source, cascode and switch as the unit it mirrors. V_CAS
+comes from a 0.8 V source. A second unit with ON high has its OUT driven from
+1.2 V to 1.8 V, and a third with ON low has its OUT held at 1.5 V. DUMP is tied
+to VDD on every unit.
+
+============  ==========================================================
+Figure        Meaning
+============  ==========================================================
+iu_na         current into OUT of the unit that is on, at 1.5 V (nA)
+rout_gohm     0.6 V over the change of that current from 1.2 V to 1.8 V (GΩ)
+ioff_pa       current into OUT of the unit that is off, at 1.5 V (pA)
+vsrc_mv       source drain voltage of the unit that is on, at 1.5 V (mV)
+vb_mv         VB (mV)
+headroom_mv   drain-source voltage of the replica cascode (mV)
+============  ==========================================================
+
+Two lines of the deck are not routine. The default gmin of 1e-12 S is placed
+across every junction, which would cap the reading near 1 TΩ, so the deck
+sets gmin to 1e-18 S. The ideal reference can also settle at a false solution
+with VB far above the supply, so VB is given a nodeset of 0.5 V. A false
+solution would still fail the unit_current row, because the unit then carries
+only a fraction of I_U.
+
+You run the bench on the hand netlist with::
+
+    signoff sim signoff/trim8.toml unit --corner tt --schematic
+
+One run takes about 0.45 s of ngspice CPU time (the tt deck that this
+command writes, run again under time).
+
+Cascode bias
+------------
+
+V_CAS sets how the voltage below the switch is shared between the source and
+the replica cascode. The source drain sits at V_CAS minus the cascode gate
+voltage, and the replica cascode has VB minus that voltage across it. Both
+must stay saturated at every corner. In weak inversion that takes a few
+thermal voltages, and the output resistance keeps rising with the source
+drain voltage. The table gives the worst corner of each figure from
+``signoff sim signoff/trim8.toml unit --corner C --schematic --at vcas=V`` at
+the four corners.
+
+=======  =============  =================  ===============  ===============
+V_CAS    least vsrc_mv  least headroom_mv  most iu_na       least rout_gohm
+=======  =============  =================  ===============  ===============
+0.55 V   14.0 (ss)      461.9 (ss_hot)     20.655 (ss)      58.8 (ss)
+0.60 V   55.0 (ss)      412.4 (ss_hot)     20.198 (ss)      230 (ss)
+0.70 V   136.2 (ss)     329.3 (ss_hot)     20.011 (ss)      4132 (ss)
+0.80 V   217.7 (ss)     247.3 (ss_hot)     20.004 (ff)      11006 (ss)
+0.90 V   299.7 (ss)     165.2 (ss_hot)     20.004 (tt)      13768 (ff)
+1.00 V   382.2 (ss)     84.3 (ss_hot)      20.006 (ss_hot)  14414 (ff)
+=======  =============  =================  ===============  ===============
+
+At 0.8 V the source and the replica cascode both keep at least 217 mV, and
+at least eight thermal voltages at the temperature of each corner. Raising
+V_CAS to 1.0 V adds at most 40 % to the output resistance while the replica
+headroom falls to 84 mV at ss_hot, so 0.8 V is used. The hand configuration cfg/trim8.tcl still lists 0.7 V,
+which also meets both rows, and the bias block must produce a V_CAS in this
+range.
+
+Output resistance limit
+-----------------------
+
+A coarse unit draws its current from OUT, so its current falls as OUT falls.
+With an output resistance R_out it carries I_U − (VDD − V_OUT)/R_out. Let R =
+R1 + R2 = 8·R1 and let n coarse units be on. OUT then sits n·R·I_U below VDD,
+every unit loses n·R·I_U/R_out, and the output moves back up by n times that
+through R. The error is
+
+    e(n) = −n²·R²·I_U / R_out
+
+which grows as n². Against the end-point line, the largest deviation of a
+parabola lies at mid-scale and is a quarter of the full-scale error, so in
+LSB (I_U·R1) the integral nonlinearity is
+
+    INL = R²·N² / (4·R1·R_out) = 16·N²·R1 / R_out
+
+With N = 31 coarse units this is 15376·R1/R_out.
+
+The coarse units also see the fine part of the code, because the fine steps
+move OUT too. At code k = 8n + f, with f fine units on, the first-order error
+in LSB is
+
+    ε(k) = −(R1/R_out)·(8·n·k + f·(n + f))
+
+where 8·n·k comes from the coarse units and f·(n + f) from the fine ones. The
+fine units sit on FINE, which swings by at most 38 LSB, and their current
+passes through R1 alone, so their term never exceeds 266·R1/R_out. Evaluated
+over all 256 codes against the end-point line, ε gives a largest INL of
+16234·R1/R_out at code 127. The coarse term alone gives 16256·R1/R_out, so
+the fine units change the result by 0.1 %. The difference from 15376 comes
+from the end-point line, which runs to code 255 and not to code 248.
+
+The bow must stay under 0.05 LSB, so R_out must be at least 324700·R1. R1
+is largest at the high resistor corner (res_xhigh_po at 2300 Ω/sq against
+2000 Ω/sq typical), where it is 135.2 kΩ. The limit is therefore 44 GΩ, and
+this is the minimum of the unit_rout row. The same error also adds at most
+1716·R1/R_out of DNL, which is 0.005 LSB at the limit.
+
+The row uses the chord from 1.2 V to 1.8 V and not a small-signal value,
+because the bow follows the total current change over the swing. The chord
+is lower than the small-signal value at 1.5 V (12073 GΩ against 14180 GΩ at
+tt), because the output switch acts as a second cascode only while it is
+saturated, and it leaves saturation near the low end of the swing.
+
+Unit current bounds
+-------------------
+
+The bench feeds exactly 20 nA into a replica of the unit, so the unit
+departs from 20 nA only by the systematic error of its own mirror. The
+replica switch is in triode with its drain at VB, while the unit switch is
+saturated with the cascode drain near 1.1 V. The cascode attenuates this
+difference of about 0.57 V, and the source with its cascode (1.4·10^11 Ω at
+tt, from the hand calculation below) turns it into about 4 pA, or 0.02 %.
+
+The unit_current row allows 19.6 nA to 20.4 nA (±2 %). The span window of
+0.45 V to 0.75 V is ±25 % about 0.60 V. It must also absorb the ±6 % V_GS
+drift of I_REF and the errors of the bias block, and a third shorter output
+resistor must still fail it at one corner. Giving the unit mirror 2 % leaves
+the rest of that margin to the bias block. The bound also trips when the
+source loses its drain voltage, as the cascode bias table shows at 0.55 V,
+where ss reads 20.655 nA with 14 mV on the source drain.
+
+Results
+-------
+
+These figures are from ``signoff sim signoff/trim8.toml unit --corner C
+--schematic`` on the hand netlist build/netlist/trim8_unit.spice, with
+V_CAS at 0.8 V.
+
+======  ========  =========  ========  =======  ======  ===========
+Corner  iu_na     rout_gohm  ioff_pa   vsrc_mv  vb_mv   headroom_mv
+======  ========  =========  ========  =======  ======  ===========
+tt      20.00426  12073      0.010002  235.11   528.88  295.79
+ss      20.00420  11006      0.010002  217.70   546.18  330.22
+ff      20.00439  11798      0.010002  252.40   511.63  261.52
+ss_hot  20.00401  11689      0.010002  257.24   502.39  247.34
+======  ========  =========  ========  =======  ======  ===========
+
+Both rows hold at every corner. The output resistance is about 250 times
+the limit at the worst corner (ss).
+
+Note that the hand netlist gives no drain areas, so ioff_pa reads the same
+0.010 pA floor of the model at every corner and is not a junction
+leakage. The figure
+becomes meaningful on a netlist that carries drain areas, such as the
+xschem or the extracted one.
+
+The extracted layout has not been measured yet. Once build/gds/trim8_unit.gds
+exists, you run ``signoff extract signoff/trim8.toml trim8_unit`` and then the
+same command without ``--schematic``.
+
+Hand calculation
+----------------
+
+The test tests/unit_rout.test runs ngspice on the unit at tt with OUT at
+1.5 V and the bench bias. It reads gm, gds and gmbs of every device in the
+current path and stacks them as cascodes. Each stage above a resistance R
+below it gives
+
+    R_stage = r + R·(1 + (gm + gmbs)·r),   r = 1/gds
+
+Source and cascode together give r_src + r_cas + (gm_cas + gmbs_cas)·r_cas·r_src.
+At 1.5 V the output switch is saturated, so it is a third stage and not an
+on-resistance. Run it with ``tclsh tests/unit_rout.test``.
+
+=======  =========  =========  =========  ========
+Device   gm (S)     gds (S)    gmbs (S)   vds (V)
+=======  =========  =========  =========  ========
+XMsrc    4.401e-07  1.898e-09  1.100e-07  0.2351
+XMcas    4.649e-07  2.078e-09  1.013e-07  0.8602
+XMon     4.933e-07  5.783e-09  6.885e-08  0.4047
+=======  =========  =========  =========  ========
+
+==================================  ==========
+Quantity                            Value (Ω)
+==================================  ==========
+source alone                        5.269e+08
+source and cascode                  1.446e+11
+source, cascode and switch (hand)   1.420e+13
+small-signal from .ac at 1 mHz      1.418e+13
+==================================  ==========
+
+The hand value is 0.17 % above the small-signal one. The test allows 10 %.
+The stacked formula is exact for the gm, gds and gmbs model of the three
+devices, and what it leaves out (junction conductances and the 1e-18 S
+gmin) is far below 1 %. A wrong stage count is off by about a factor of 100,
+and dropping gmbs makes the hand value 28 % low, so both fail the 10 %
+tolerance.
