@@ -1,0 +1,133 @@
+# Schematic writer tests
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require avert::schematic
+
+set params {
+    src_w 2.2 src_l 20 cas_w 1.0 cas_l 4.0 sw_w 0.42 sw_l 0.5
+    res_w 0.69 res_l 37.0 i_unit 20e-9 v_cas 0.7
+}
+set header "written by avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8"
+
+# Report one step
+proc progress {message} {
+    puts "schematic: $message"
+    flush stdout
+}
+
+# Emit one cell and netlist it into a fresh folder
+proc netlist {cell params} {
+    global root header
+    set folder [exec mktemp -d]
+    set path [file join $folder $cell.sch]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel [::avert::schematic::text $cell $params $header]
+    close $channel
+    try {
+        puts [exec sh [file join $root lib avert xschem_netlist.sh] $path [file join $folder out] 2>@1]
+        set channel [open [file join $folder out $cell.spice]]
+        set text [read $channel]
+        close $channel
+    } finally {
+        file delete -force $folder
+    }
+    return $text
+}
+
+# Split the device lines of a netlist into nodes, model and parameters
+proc devices {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
+            continue
+        }
+        set fields {}
+        set values {}
+        foreach field $rest {
+            if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
+                dict set values $key $value
+            } else {
+                lappend fields $field
+            }
+        }
+        dict set result $name [list [lrange $fields 0 end-1] [lindex $fields end] $values]
+    }
+    return $result
+}
+
+test schematic-1.1 {same parameters give the same text} -body {
+    progress "determinism"
+    set reordered [dict create]
+    foreach key [lreverse [dict keys $params]] {
+        dict set reordered $key [dict get $params $key]
+    }
+    set same 1
+    foreach cell {trim8_unit trim8_res} {
+        set first [::avert::schematic::text $cell $params $header]
+        set second [::avert::schematic::text $cell $reordered $header]
+        if {$first ne $second} {
+            set same 0
+        }
+    }
+    set same
+} -result 1
+
+test schematic-1.2 {first line holds the header} -body {
+    progress "header line"
+    set lines {}
+    foreach cell {trim8_unit trim8_res} {
+        set first [lindex [split [::avert::schematic::text $cell $params $header] \n] 0]
+        lappend lines [expr {[string first $header $first] >= 0 && [string match "v \{xschem version=*" $first]}]
+    }
+    set lines
+} -result {1 1}
+
+test schematic-1.3 {an unknown cell fails} -body {
+    progress "unknown cell"
+    ::avert::schematic::text trim8_bogus $params $header
+} -returnCodes error -result "no schematic generator for cell trim8_bogus"
+
+test schematic-1.4 {a missing parameter fails} -body {
+    progress "missing parameter"
+    ::avert::schematic::text trim8_unit [dict remove $params sw_l] $header
+} -returnCodes error -result "schematic of trim8_unit needs parameter sw_l"
+
+test schematic-1.5 {a resistor width the kit lacks fails} -body {
+    progress "resistor width"
+    ::avert::schematic::text trim8_res [dict replace $params res_w 0.5] $header
+} -returnCodes error -match glob -result "schematic of trim8_res: res_w 0.5 is not a res_xhigh_po width of the kit*"
+
+test schematic-1.6 {a header over two lines fails} -body {
+    progress "two-line header"
+    ::avert::schematic::text trim8_unit $params "written by\navert emit"
+} -returnCodes error -match glob -result "schematic header must be one line*"
+
+test schematic-2.1 {trim8_unit netlists with its ports and devices} -body {
+    progress "netlisting trim8_unit through xschem"
+    set text [netlist trim8_unit $params]
+    set found [regexp -line -inline {^\.subckt .*$} $text]
+    foreach name {Msrc Mcas Mon Moff} {
+        lassign [dict get [devices $text] $name] pins model values
+        lappend found $name $pins $model \
+            [dict get $values W] [dict get $values L] [dict get $values nf]
+    }
+    set found
+} -result [list ".subckt trim8_unit VB VCAS ON ONB OUT DUMP VSS" \
+    Msrc {src VB VSS VSS} sky130_fd_pr__nfet_01v8 2.2 20 1 \
+    Mcas {cas VCAS src VSS} sky130_fd_pr__nfet_01v8 1 4 1 \
+    Mon {OUT ON cas VSS} sky130_fd_pr__nfet_01v8 0.42 0.5 1 \
+    Moff {DUMP ONB cas VSS} sky130_fd_pr__nfet_01v8 0.42 0.5 1]
+
+test schematic-2.2 {trim8_res netlists with its ports and resistor} -body {
+    progress "netlisting trim8_res through xschem"
+    set text [netlist trim8_res $params]
+    set found [regexp -line -inline {^\.subckt .*$} $text]
+    lassign [dict get [devices $text] R1] pins model values
+    lappend found $pins $model [dict get $values L]
+} -result [list ".subckt trim8_res A B VSS" {A B VSS} sky130_fd_pr__res_xhigh_po_0p69 37]
+
+cleanupTests
