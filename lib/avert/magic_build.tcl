@@ -6,7 +6,7 @@ if {![info exists env(AVERT_CELL)] || ![info exists env(AVERT_SRC)]} {
     exit 1
 }
 set cell $env(AVERT_CELL)
-set src $env(AVERT_SRC)
+set script $env(AVERT_SRC)
 set magdir [expr {[info exists env(AVERT_MAGDIR)] ? $env(AVERT_MAGDIR) : "build/mag"}]
 set gdsdir [expr {[info exists env(AVERT_GDSDIR)] ? $env(AVERT_GDSDIR) : "build/gds"}]
 file mkdir $magdir $gdsdir
@@ -15,8 +15,8 @@ file mkdir $magdir $gdsdir
 drc off
 load $cell -silent
 box 0 0 0 0
-if {[catch {source $src} message]} {
-    puts stderr "magic_build: $src: $message"
+if {[catch {source $script} message]} {
+    puts stderr "magic_build: $script: $message"
     exit 1
 }
 
