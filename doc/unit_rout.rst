@@ -45,12 +45,13 @@ with VB far above the supply, so VB is given a nodeset of 0.5 V. A false
 solution would still fail the unit_current row, because the unit then carries
 only a fraction of I_U.
 
-You run the bench on the hand netlist with::
+You run the bench on the schematic netlist with::
 
     signoff sim signoff/trim8.toml unit --corner tt --schematic
 
-One run takes about 0.45 s of ngspice CPU time (the tt deck that this
-command writes, run again under time).
+One run takes about 0.4 s of ngspice CPU time on the schematic or the
+extracted netlist (the tt deck that this command writes, run again under
+time).
 
 Cascode bias
 ------------
@@ -150,7 +151,8 @@ Results
 
 These figures are from ``signoff sim signoff/trim8.toml unit --corner C
 --schematic`` on the hand netlist build/netlist/trim8_unit.spice, with
-V_CAS at 0.8 V.
+V_CAS at 0.8 V. The xschem netlist that replaced it has the same devices and
+nets.
 
 ======  ========  =========  ========  =======  ======  ===========
 Corner  iu_na     rout_gohm  ioff_pa   vsrc_mv  vb_mv   headroom_mv
@@ -161,18 +163,28 @@ ff      20.00439  11798      0.010002  252.40   511.63  261.52
 ss_hot  20.00401  11689      0.010002  257.24   502.39  247.34
 ======  ========  =========  ========  =======  ======  ===========
 
+The next figures are from the extracted layout, after ``signoff extract
+signoff/trim8.toml trim8_unit`` and ``signoff sim signoff/trim8.toml unit
+--corner C``. ``signoff run signoff/trim8.toml --only spec -v`` passes both
+rows on the same netlist.
+
+======  ========  =========  ==========  =======  ======  ===========
+Corner  iu_na     rout_gohm  ioff_pa     vsrc_mv  vb_mv   headroom_mv
+======  ========  =========  ==========  =======  ======  ===========
+tt      20.00426  12074      0.00064705  235.11   528.88  295.79
+ss      20.00420  11006      0.00064705  217.70   546.18  330.22
+ff      20.00439  11798      0.00064705  252.40   511.63  261.52
+ss_hot  20.00401  11687      0.2846      257.24   502.38  247.33
+======  ========  =========  ==========  =======  ======  ===========
+
 Both rows hold at every corner. The output resistance is about 250 times
 the limit at the worst corner (ss).
 
-Note that the hand netlist gives no drain areas, so ioff_pa reads the same
-0.010 pA floor of the model at every corner and is not a junction
-leakage. The figure
-becomes meaningful on a netlist that carries drain areas, such as the
-xschem or the extracted one.
-
-The extracted layout has not been measured yet. Once build/gds/trim8_unit.gds
-exists, you run ``signoff extract signoff/trim8.toml trim8_unit`` and then the
-same command without ``--schematic``.
+Note that the schematic netlists give no drain areas, so there ioff_pa reads
+the same 0.010 pA floor of the model at every corner and is not a junction
+leakage. The extracted netlist carries the drain areas, and the leakage then
+rises to 0.28 pA at ss_hot. All 31 coarse units off leak about 9 pA, which
+moves OUT by about 8 µV (0.004 LSB) through R1 + R2.
 
 Hand calculation
 ----------------
