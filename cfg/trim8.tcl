@@ -11,4 +11,4 @@ sw_w 0.42
 sw_l 0.5
 res_w 0.69
 res_l 37.32
-v_cas 0.7
+v_cas 0.8

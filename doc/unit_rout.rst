@@ -79,9 +79,8 @@ V_CAS    least vsrc_mv  least headroom_mv  most iu_na       least rout_gohm
 At 0.8 V the source and the replica cascode both keep at least 217 mV, and
 at least eight thermal voltages at the temperature of each corner. Raising
 V_CAS to 1.0 V adds at most 40 % to the output resistance while the replica
-headroom falls to 84 mV at ss_hot, so 0.8 V is used. The hand configuration cfg/trim8.tcl still lists 0.7 V,
-which also meets both rows, and the bias block must produce a V_CAS in this
-range.
+headroom falls to 84 mV at ss_hot, so 0.8 V is used, and cfg/trim8.tcl
+lists the same v_cas. The bias block must produce a V_CAS in this range.
 
 Output resistance limit
 -----------------------

@@ -77,4 +77,12 @@ test config-2.7 {a cascode bias just under the supply passes} -body {
     dict get [avert::config::parse [variant v_cas 1.79] case] v_cas
 } -result 1.79
 
+test config-3.1 {the unit bench biases the cascode at the configured v_cas} -body {
+    set channel [open [file join $root benches unit.sp] r]
+    set deck [read $channel]
+    close $channel
+    regexp -line {^\.param vcas=(\S+)} $deck -> bench
+    expr {$bench == [dict get [avert::config::read [file join $root cfg trim8.tcl]] v_cas]}
+} -result 1
+
 cleanupTests
