@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 all: netlist gds
 
 # Run the unit tests
-test:
+test: netlist
 	tclsh tests/all.tcl
 
 # Write the committed views from the configuration
