@@ -130,4 +130,20 @@ test schematic-2.2 {trim8_res netlists with its ports and resistor} -body {
     lappend found $pins $model [dict get $values L]
 } -result [list ".subckt trim8_res A B VSS" {A B VSS} sky130_fd_pr__res_xhigh_po_0p69 37]
 
+test schematic-2.3 {a garbled schematic fails and leaves no netlist} -body {
+    progress "netlisting a garbled schematic"
+    set folder [exec mktemp -d]
+    set code [catch {exec sh [file join $root lib avert xschem_netlist.sh] \
+        [file join $root tests cases garbled.sch] [file join $folder out] 2>@1} message]
+    set left [glob -nocomplain -directory [file join $folder out] *]
+    file delete -force $folder
+    list $code [regexp {xschem_netlist: (xschem exited|xschem reported|the netlist)} $message] $left
+} -result {1 1 {}}
+
+test schematic-2.4 {a missing schematic fails} -body {
+    catch {exec sh [file join $root lib avert xschem_netlist.sh] \
+        [file join $root tests cases no_such.sch] [file join $root build tests out] 2>@1} message
+    set message
+} -match glob -result {*no_such.sch does not exist*}
+
 cleanupTests
