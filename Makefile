@@ -8,8 +8,6 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := trim8_unit trim8_res
 EMIT := avert emit -config cfg/$(CONFIG).tcl -xschem xschem/$(CONFIG) -magic magic/$(CONFIG)
 
-SCHEMATICS := $(CELLS:%=xschem/$(CONFIG)/%.sch)
-LAYOUTS := $(CELLS:%=magic/$(CONFIG)/%.tcl)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
