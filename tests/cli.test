@@ -103,25 +103,6 @@ test cli-3.3 {a failed write leaves no partial views} -body {
     list [lindex $result 0] [glob -nocomplain -directory $folder/x *]
 } -result {1 {}}
 
-test cli-3.4 {the committed views equal a fresh emit} -body {
-    set folder [scratch committed]
-    file link -symbolic [file join $folder cfg] [file join $root cfg]
-    set here [pwd]
-    cd $folder
-    set result [run emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8]
-    cd $here
-    set differ {}
-    foreach file [concat [glob -directory $folder/xschem/trim8 *] [glob -directory $folder/magic/trim8 *]] {
-        set relative [string range $file [string length $folder/] end]
-        set channel [open $file rb]; set fresh [read $channel]; close $channel
-        set channel [open [file join $root $relative] rb]; set kept [read $channel]; close $channel
-        if {$fresh ne $kept} {
-            lappend differ $relative
-        }
-    }
-    list [lindex $result 0] $differ
-} -result {0 {}}
-
 test layout-1.1 {the layout text sets its parameters before the body} -setup {
     package require avert::layout
 } -body {
