@@ -1,17 +1,9 @@
 # xschem schematic writer
 package provide avert::schematic 0.1
+package require avert::config
 
 namespace eval ::avert::schematic {
     variable version "xschem version=3.4.7 file_version=1.2"
-
-    # res_xhigh_po widths of the kit, with their symbol suffixes
-    variable resistor_widths {
-        0.35 0p35
-        0.69 0p69
-        1.41 1p41
-        2.85 2p85
-        5.73 5p73
-    }
 }
 
 # Return the whole .sch text of one cell
@@ -137,20 +129,19 @@ proc ::avert::schematic::unit {params} {
 
 # Draw the unit resistor
 proc ::avert::schematic::resistor {params} {
-    variable resistor_widths
     variable label_count 0
     set width [length trim8_res $params res_w]
     set res_l [length trim8_res $params res_l]
 
     # Pick the kit symbol for the width
+    set widths [lrange [dict get $::avert::config::schema res_w] 1 end]
     set suffix ""
-    foreach {kit_width kit_suffix} $resistor_widths {
+    foreach kit_width $widths {
         if {abs($width - $kit_width) < 1e-6} {
-            set suffix $kit_suffix
+            set suffix [string map {. p} $kit_width]
         }
     }
     if {$suffix eq ""} {
-        set widths [dict keys $resistor_widths]
         error "schematic of trim8_res: res_w $width is not a res_xhigh_po width of the kit ([join $widths {, }] um)"
     }
     set model res_xhigh_po_$suffix
