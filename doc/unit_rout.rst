@@ -222,3 +222,9 @@ devices, and what it leaves out (junction conductances and the 1e-18 S
 gmin) is far below 1 %. A wrong stage count is off by about a factor of 100,
 and dropping gmbs makes the hand value 28 % low, so both fail the 10 %
 tolerance.
+
+The same test runs benches/unit.sp itself on the schematic netlist at tt and
+compares its chord with the hand value at mid-swing. The chord reads
+1.207e+13 Ω against 1.420e+13 Ω by hand, 15 % lower, because the output
+switch leaves saturation near 1.2 V. The test allows 25 %, so a factor of 2
+in the bench's figure or a reversed sign fails it.

@@ -202,4 +202,30 @@ test unit_rout-2.4 {dropping the body effect is caught} -body {
     expr {abs($error) > $tolerance}
 } -result 1
 
+# Run the unit bench itself on the schematic netlist at tt
+proc bench_deck {} {
+    set path [file join $::root benches unit.sp]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [string cat \
+        "[lindex $lines 0]\n" \
+        [avert::pdk::header {process tt temp 27 vdd 1.8}] \
+        ".include [file join $::root build netlist trim8_unit.spice]\n" \
+        [join [lrange $lines 1 end] \n]]
+}
+
+# Allow 25 % between the bench chord and the hand value at mid-swing. The
+# chord is lower because the output switch leaves saturation near 1.2 V,
+# and a factor of 2 or a reversed sign still falls far outside.
+test unit_rout-3.1 {the bench chord lies near the hand value at mid-swing} -body {
+    dict with simulated {}
+    set hand [cascode [cascode [expr {1.0 / $gds_src}] $gm_cas $gmbs_cas $gds_cas] $gm_sw $gmbs_sw $gds_sw]
+    set bench [dict get [spice_values [run_ngspice unit_bench [bench_deck]] rout_gohm] rout_gohm]
+    set error [expr {$bench * 1e9 / $hand - 1.0}]
+    puts [format "unit_rout: bench chord %.4g Ohm, hand at 1.5 V %.4g Ohm, chord differs by %+.2f %%" \
+        [expr {$bench * 1e9}] $hand [expr {100 * $error}]]
+    expr {abs($error) <= 0.25}
+} -result 1
+
 cleanupTests
