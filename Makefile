@@ -11,7 +11,13 @@ EMIT := avert emit -config cfg/$(CONFIG).tcl -xschem xschem/$(CONFIG) -magic mag
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all test emit emit-check netlist gds signoff clean
+DATA ?= data/sky130
+JOBS ?= $(shell nproc)
+CHARACTERISE := ./avert characterise -out $(DATA) -jobs $(JOBS)
+FET_LISTS := -W '0.42 1 5' -L '1 2 5 15 45' -area '2 80' -mc 80
+RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
+
+.PHONY: all test emit emit-check netlist gds data plots signoff clean
 
 all: netlist gds
 
@@ -29,6 +35,12 @@ emit-check:
 	mkdir -p build/emit
 	ln -s ../../cfg build/emit/cfg
 	cd build/emit && ../../$(EMIT)
+
+# Characterise the kit's devices at every corner
+data:
+	$(CHARACTERISE) -device nfet_01v8 $(FET_LISTS) -seed 7
+	$(CHARACTERISE) -device pfet_01v8 $(FET_LISTS) -seed 8
+	$(CHARACTERISE) -device res_xhigh_po $(RES_LISTS) -seed 9
 
 netlist: $(NETLISTS)
 

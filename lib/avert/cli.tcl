@@ -6,7 +6,9 @@ package require avert::config
 namespace eval ::avert::cli {
     variable usage {usage: avert characterise|size|emit ?options?
   avert emit -config cfg/trim8.tcl ?-xschem xschem/trim8? ?-magic magic/trim8?
-  characterise and size are not built yet}
+  avert characterise -device D -L {..} -mc N -seed S ?-W {..}? ?-corners {..}? ?-density {..}?
+      ?-out data/sky130? ?-limits signoff/trim8.limits.toml? ?-jobs N? ?-work build/characterise?
+  size is not built yet}
 }
 
 # Run one command line and return the exit code
@@ -16,13 +18,21 @@ proc ::avert::cli::main {arguments} {
         puts stderr $usage
         return 2
     }
-    set arguments [lassign $arguments subcommand]
+    set subcommand [lindex $arguments 0]
     try {
+        set arguments [lassign [rejoin $arguments] subcommand]
         switch -- $subcommand {
             emit {
                 return [emit $arguments]
             }
-            characterise - size {
+            characterise {
+                package require avert::characterise
+                foreach path [::avert::characterise::main $arguments] {
+                    puts "avert characterise: wrote $path"
+                }
+                return 0
+            }
+            size {
                 puts stderr "avert $subcommand: not built yet (signoff/pending, avert:$subcommand)"
                 return 3
             }
@@ -39,6 +49,33 @@ proc ::avert::cli::main {arguments} {
         puts stderr "avert $subcommand: $message"
         return 1
     }
+}
+
+# Join list values that a shell split at spaces, {1 2 4} -> 1 2 4
+proc ::avert::cli::rejoin {words} {
+    set result {}
+    set open ""
+    foreach word $words {
+        if {$open ne ""} {
+            append open " " $word
+        } elseif {[string index $word 0] eq "\{"} {
+            set open $word
+        } else {
+            lappend result $word
+            continue
+        }
+        if {[info complete $open]} {
+            if {[string index $open end] eq "\}" && [llength $open] == 1} {
+                set open [lindex $open 0]
+            }
+            lappend result $open
+            set open ""
+        }
+    }
+    if {$open ne ""} {
+        error "unbalanced braces in '$open'"
+    }
+    return $result
 }
 
 # Emit the views of one configuration

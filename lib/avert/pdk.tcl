@@ -5,7 +5,7 @@ namespace eval ::avert::pdk {
     namespace export header
     variable processes {tt ss ff sf fs}
     variable passives {typical high low}
-    variable keys {name process temp res cap vdd kit}
+    variable keys {name process temp res cap vdd kit mismatch}
 }
 
 # Return the ngspice header lines for one corner
@@ -60,7 +60,17 @@ proc ::avert::pdk::header {corner} {
     }
 
     # Write out the section's own lines
-    set lines [section $library $process]
+    set section $process
+    if {[dict exists $corner mismatch]} {
+        set mismatch [dict get $corner mismatch]
+        if {$mismatch ni {0 1}} {
+            error "mismatch '$mismatch' is not 0 or 1"
+        }
+        if {$mismatch} {
+            set section ${process}_mm
+        }
+    }
+    set lines [section $library $section]
 
     # Swap in the passive corner
     # The kit pairs its passive corners with typical transistors only, so

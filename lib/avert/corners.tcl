@@ -1,0 +1,77 @@
+# Specification corners
+package provide avert::corners 0.1
+
+namespace eval ::avert::corners {
+    variable keys {name process vdd temp res cap}
+}
+
+# Read the [[corner]] tables of a limits file as a dict name -> corner
+proc ::avert::corners::read {path} {
+    variable keys
+    if {[catch {open $path r} channel]} {
+        error "limits file $path can't be read: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set corners [dict create]
+    set current ""
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # Table headers
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                set current [finish $corners $current $path]
+                dict set corners [dict get $current name] $current
+            }
+            set current [dict create]
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+
+        # Key and value inside a corner
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
+            error "$path:$number: can't read '$line'"
+        }
+        if {$key ni $keys} {
+            error "$path:$number: unknown corner key '$key'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> bare]} {
+            set value $bare
+        } elseif {![string is double -strict $value]} {
+            error "$path:$number: value '$value' is neither a string nor a number"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        set current [finish $corners $current $path]
+        dict set corners [dict get $current name] $current
+    }
+    if {[dict size $corners] == 0} {
+        error "limits file $path has no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+# Check one finished corner table
+proc ::avert::corners::finish {corners current path} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $current $key]} {
+            error "$path: a corner has no $key"
+        }
+    }
+    if {[dict exists $corners [dict get $current name]]} {
+        error "$path: corner [dict get $current name] is given twice"
+    }
+    return $current
+}
