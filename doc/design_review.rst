@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of avert-dnl was reviewed before the first cell was drawn. This table
+The plan of avert-dnl was reviewed before the first cell was drawn, and the
+work on characterise, size, the trim8 schematic and the noise benches was
+reviewed again before it was handed out (rows R10 to R14). This table
 holds the project's answer to each finding: the case that fails, how serious it
 is, the fix in the design or the reason for none, and the test or sign-off run
 that covers it. A covering part that is not built yet is named as such, and its
@@ -35,9 +37,13 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - characterise covers a W by L grid with series stacks and fits a width
        term. size stays inside the characterised range and confirms the
        chosen geometry with 1000 pairs at each corner.
-     - Not built yet: the characterise fit test and the size confirmation
-       (pending rows avert:characterise and avert:size), and the
-       carry_sigma row.
+     - Characterisation part: ``make data`` fits a width term (a1 of
+       0.75 mV um^2 for nfet_01v8 at every corner, doc/characterise.rst),
+       and characterise-4.3 in tests/characterise.test holds the tt fit to
+       a direct Monte Carlo of 400 pairs of 0.7/30 um at 20 nA, outside the
+       fit set (1.5541 % against 1.5435 %, 10 % allowed). Not built yet:
+       the size confirmation (pending row avert:size) and the carry_sigma
+       row.
    * - R3
      - Cold operating points on a 354-transistor proxy cost 2 s each, so
        66 codes and 160 runs break the 60-minute CI.
@@ -97,3 +103,45 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - The test asserts 34.648 uV for the source part and 34.71 uV for the
        RMS total, each within 0.01 uV.
      - Not built yet: the size unit test (pending row avert:size).
+   * - R10
+     - Monte Carlo decks grow worse than linearly: 4000 kit devices cost
+       56 s and 3.1 GB where 1000 cost 3.2 s, and a 6000-device confirmation
+       deck 115 s and 4.7 GB a corner.
+     - serious
+     - Decks of at most about 1000 kit devices, one geometry and density
+       each, run side by side, each with a seed of its own, with signoff's
+       ``.spiceinit`` lines.
+     - Characterisation part: ``make data`` ran 268 decks, the largest
+       1.9 s of CPU and 410 MB, 217 s of CPU in all (doc/characterise.rst,
+       Cost). characterise-3.1 shows that the seeds follow the sorted
+       lists. Not built yet: the size confirmation decks (pending row
+       avert:size).
+   * - R11
+     - A noise hand model with the units alone gives 205 uV where a
+       38-unit proxy gives 254 uV from the units and 330 uV with the shared
+       VB line, so a 20 % test fails on correct work.
+     - serious
+     - The hand model has unit, bias and resistor terms, with the unit
+       noise factor from ``.noise`` of one unit.
+     - Not built yet: the noise bench and the size noise study.
+   * - R12
+     - ngspice 45 gives res_xhigh_po no thermal noise, so the noise bench
+       would drop the 61 uV resistor term.
+     - serious
+     - The noise bench adds each resistor's thermal noise in the bench only
+       and prints that part apart.
+     - Not built yet: the noise bench and its lone-resistor test.
+   * - R13
+     - Codes 8k+7 for k = 1 to 31 miss the 7 to 8 carry, so
+       carry_agree_lsb would cover 30 carries.
+     - minor
+     - Codes 8k+7 for k = 0 to 30 and code 255, 67 codes in all.
+     - Not built yet: the linearity bench test with a missing code.
+   * - R14
+     - The yield table quoted 0.97 for DNL at sigma_u 1.2 % and sigma_R
+       0.88 %, where two programs give 0.981 and 0.980, so a test with a
+       tolerance from 10^5 draws fails correct code.
+     - minor
+     - The table reads 0.98 and 0.94, and the test takes its tolerance
+       from both draw counts.
+     - Not built yet: the size yield test (pending row avert:size).

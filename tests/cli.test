@@ -47,9 +47,19 @@ test cli-1.4 {emit needs a configuration} -body {
     run emit
 } -result {1 {avert emit: -config is required}}
 
-test cli-1.5 {characterise and size say they are not built} -body {
-    list [lindex [run characterise -device nfet_01v8] 0] [lindex [run size -bits 8] 0]
-} -result {3 3}
+test cli-1.5 {size says it is not built} -body {
+    lindex [run size -bits 8] 0
+} -result 3
+
+test cli-1.6 {a list that the shell split at its spaces is joined again} -body {
+    package require avert::cli
+    avert::cli::rejoin [list -L "\{1" 2 4 "8\}" -mc 40 -W "\{0.42\}" -corners "\{tt" "ss\}"]
+} -result {-L {1 2 4 8} -mc 40 -W 0.42 -corners {tt ss}}
+
+test cli-1.7 {an unclosed brace fails} -body {
+    package require avert::cli
+    avert::cli::rejoin [list -L "\{1" 2 -mc 40]
+} -returnCodes error -result "unbalanced braces in '\{1 2 -mc 40'"
 
 test cli-2.1 {a missing configuration writes nothing} -body {
     set folder [scratch missing]

@@ -95,7 +95,7 @@ proc ::avert::ngspice::readable {here folder channel} {
     fconfigure $channel -blocking 1
     set message ""
     if {[catch {close $channel} problem]} {
-        set message "ngspice failed: [lindex [split $problem \n] 0]"
+        set message "ngspice failed: [last_line [file join $folder run.log] $problem]"
     }
     finish $here $folder $channel $message
 }
@@ -156,7 +156,7 @@ proc ::avert::ngspice::values {folder names} {
             error "[file join $folder run.sp] printed no value for $name (see $log)"
         }
         set value [dict get $found $key]
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "[file join $folder run.sp] printed '$value' for $name, not a number"
         }
         lappend result $value
@@ -190,7 +190,7 @@ proc ::avert::ngspice::table {folder name columns rows} {
         set row {}
         foreach index $indices {
             set value [lindex $words $index]
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "$path: '$value' is not a number"
             }
             lappend row $value
@@ -201,4 +201,25 @@ proc ::avert::ngspice::table {folder name columns rows} {
         error "$path has [llength $result] rows, expected $rows"
     }
     return $result
+}
+
+# A finite number; Tcl reads nan and inf as doubles
+proc ::avert::ngspice::number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Last line of a log that says something, or a fallback
+proc ::avert::ngspice::last_line {path fallback} {
+    if {[catch {open $path r} channel]} {
+        return $fallback
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line [lreverse $lines] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "Note:*" $line]} {
+            return $line
+        }
+    }
+    return $fallback
 }

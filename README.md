@@ -6,12 +6,12 @@ avert-dnl sizes, draws and checks fine-coarse current-steering trim DACs on the 
 
 | Command | What it does | State |
 |---|---|---|
-| `avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID and mismatch tables under data/sky130/ | not built yet |
+| `avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under data/sky130/ (doc/characterise.rst) | built |
 | `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | writes a sized configuration | not built yet |
 | `avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematics and Magic Tcl layouts of trim8_unit and trim8_res | built |
 | `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off | built |
 
-Until `avert size` exists, cfg/trim8.tcl holds provisional hand values. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
+`make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables. Until `avert size` exists, cfg/trim8.tcl holds provisional hand values. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
 
 ## Set-up on a fresh machine
 
@@ -38,6 +38,7 @@ Every tool that the specification names is served on this machine (ngspice 45, x
 | avert | the tclsh entry point |
 | lib/avert/ | the tool's packages and the Magic layout bodies |
 | cfg/ | configurations |
+| data/sky130/ | characterised tables, written by `make data`, committed |
 | xschem/trim8/, magic/trim8/ | emitted views, committed |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | trim8.toml, the locked trim8.limits.toml and pending |
