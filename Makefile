@@ -42,6 +42,10 @@ data:
 	$(CHARACTERISE) -device pfet_01v8 $(FET_LISTS) -seed 8
 	$(CHARACTERISE) -device res_xhigh_po $(RES_LISTS) -seed 9
 
+# Draw the characterisation plots
+plots:
+	tclsh lib/avert/plots.tcl $(DATA) build/plots
+
 netlist: $(NETLISTS)
 
 gds: $(GDS)

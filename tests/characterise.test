@@ -317,6 +317,51 @@ test characterise-4.5 {fitted sigma(R/R) against the kit's slope} -body {
         [expr {abs($fitted / sqrt(2) / $hand - 1) < 0.10}]
 } -result {1 0 0}
 
+test characterise-4.6 {sheet and end resistance against the kit's body and head equations} -body {
+    # At tt the kit's res_xhigh_po is rs l_eff/w_eff in the body plus two
+    # heads of 188.2/(w_eff + 1.41), with l_eff = l - 0.0592 and
+    # w_eff = w - 0.056 (sw_polycd is 0 at tt). Reading one head for two
+    # puts the end 92 ohm off.
+    global data
+    set fit [fit [file join $data res_xhigh_po fit_tt.txt]]
+    set w 0.69
+    set weff [expr {$w - 0.056}]
+    set sheet [expr {2000.0 * $w / $weff}]
+    set end [expr {2 * 188.2 / ($weff + 1.41) - 2000.0 * 0.0592 / $weff}]
+    list [expr {abs([dict get $fit sheet_w0p69] / $sheet - 1) < 0.005}] \
+        [expr {abs([dict get $fit end_w0p69] - $end) < 2.0}]
+} -result {1 1}
+
+# Limits of the options, checked without running a deck
+
+test characterise-5.1 {each limit holds and the value just past it fails} -body {
+    global limits
+    set results {}
+    foreach {arguments} [list {-L 0.15 -mc 2 -seed 200000} {-L 0.149 -mc 2 -seed 1} \
+                             {-L 1 -mc 1 -seed 1} {-L 1 -mc 2 -seed 200001} \
+                             {-L 1 -mc 2 -seed -1} {-L 1 -W 0.42 -mc 2 -seed 1} \
+                             {-L 1 -W 0.415 -mc 2 -seed 1} {-L 20 -mc 2 -seed 1} \
+                             {-L 20.005 -mc 2 -seed 1}] {
+        if {[catch {avert::characterise::options [concat -device nfet_01v8 $arguments -limits $limits]} job]} {
+            lappend results $job
+        } else {
+            lappend results ok
+        }
+    }
+    set results
+} -result {ok {L 0.149 is below the kit's least 0.15} {-mc '1' is not a whole number of 2 or more} {-seed '200001' is not a whole number from 0 to 200000} {-seed '-1' is not a whole number from 0 to 200000} ok {W 0.415 is below the kit's least 0.42} ok {L 20.005 as 2 devices of 10.0025 um is off the 0.005 um grid}}
+
+test characterise-5.2 {an area window that leaves fewer than three geometries fails} -body {
+    global limits
+    avert::characterise::options [list -device nfet_01v8 -W {1 5} -L {1 2} -area {4 10} \
+                                      -mc 2 -seed 1 -limits $limits]
+} -returnCodes error -result {only 2 geometries of the W and L lists lie within -area 4 10, a fit needs 3}
+
+test characterise-5.3 {a resistor length below the kit's least fails} -body {
+    global limits
+    avert::characterise::options [list -device res_xhigh_po -L {0.495 10} -mc 2 -seed 1 -limits $limits]
+} -returnCodes error -result {L 0.495 is below the kit's least 0.5}
+
 # Specification corners
 
 test corners-1.1 {the limits file gives four corners} -body {

@@ -25,7 +25,7 @@ Run the tests:
 
     make test
 
-`bash .ci/run` does both on a clean clone. It installs the Debian packages it needs (tcl, tcllib, make, patch, rsync), gives xschem a $HOME/.xschem folder, builds every netlist and layout from source, runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+`bash .ci/run` does both on a clean clone. It installs the Debian packages it needs (tcl, tcllib, make, patch, rsync, gnuplot-nox, time), gives xschem a $HOME/.xschem folder, draws the characterisation plots (`make plots`, SVG under build/plots), builds every netlist and layout from source, characterises the devices again into build/data (`make data DATA=build/data/sky130`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
 
 ## Tools
 
