@@ -4,6 +4,7 @@ package require avert::pdk
 package require avert::corners
 package require avert::ngspice
 package require avert::pelgrom
+package require avert::files
 
 namespace eval ::avert::characterise {
     # Kit devices, with the drawing limits and the longest model bin
@@ -613,6 +614,22 @@ proc ::avert::characterise::table_text {job header rows} {
     return "[join $lines \n]\n"
 }
 
+# Fit file lines shared by every device: points, residuals, covered range
+# Each stat row begins with the width and the length of a measured geometry.
+proc ::avert::characterise::summary {fit stats} {
+    lassign [::avert::pelgrom::spread [dict get $fit residuals]] rms largest
+    set widths [lsort -unique -real [lmap stat $stats {lindex $stat 0}]]
+    set lengths [lsort -unique -real [lmap stat $stats {lindex $stat 1}]]
+    return [list \
+        [list points [dict get $fit points] count] \
+        [list residual_rms [format %.3f [expr {100 * $rms}]] %] \
+        [list residual_max [format %.3f [expr {100 * $largest}]] %] \
+        [list w_min [format %g [lindex $widths 0]] um] \
+        [list w_max [format %g [lindex $widths end]] um] \
+        [list l_min [format %g [lindex $lengths 0]] um] \
+        [list l_max [format %g [lindex $lengths end]] um]]
+}
+
 # Tables of one transistor corner
 proc ::avert::characterise::fet_tables {job corner decks} {
     set spec [dict get $job spec]
@@ -687,21 +704,12 @@ proc ::avert::characterise::fet_tables {job corner decks} {
         sigma_di_pair_pct sigma_i_one_pct sigma_dvgs_pair_mv fit_i_one_pct residual_pct] $rows]
 
     # Fit file
-    lassign [::avert::pelgrom::spread [dict get $fit residuals]] rms largest
-    set widths [dict get $job widths]
-    set lengths [dict get $job lengths]
-    set lines [list \
+    set lengths [lsort -unique -real [lmap stat $stats {lindex $stat 1}]]
+    set lines [concat [list \
         [list a0 [format %.5g [expr {1000 * [dict get $fit a0]}]] mV*um] \
         [list a1 [format %.5g [expr {1000 * [dict get $fit a1]}]] mV*um^2] \
-        [list ab [format %.5g [expr {100 * [dict get $fit ab]}]] %*um] \
-        [list points [dict get $fit points] count] \
-        [list residual_rms [format %.3f [expr {100 * $rms}]] %] \
-        [list residual_max [format %.3f [expr {100 * $largest}]] %] \
-        [list w_min [format %g [lindex $widths 0]] um] \
-        [list w_max [format %g [lindex $widths end]] um] \
-        [list l_min [format %g [lindex $lengths 0]] um] \
-        [list l_max [format %g [lindex $lengths end]] um] \
-        [list lbin [format %g [dict get $spec lbin]] um]]
+        [list ab [format %.5g [expr {100 * [dict get $fit ab]}]] %*um]] \
+        [summary $fit $stats] [list [list lbin [format %g [dict get $spec lbin]] um]]]
     set low ""
     set high ""
     foreach l $lengths {
@@ -720,7 +728,6 @@ proc ::avert::characterise::fet_tables {job corner decks} {
     lappend lines [list idw_min [format %.4e $low] A/um] [list idw_max [format %.4e $high] A/um]
     set fit_text [table_text $job {name value unit} $lines]
 
-    set folder [file join [dict get $job out] $device]
     return [list gmid_$corner.txt $gmid_text mismatch_$corner.txt $mismatch_text fit_$corner.txt $fit_text]
 }
 
@@ -806,48 +813,19 @@ proc ::avert::characterise::res_tables {job corner decks} {
     }
     set mismatch_text [table_text $job {w_um l_um pairs sigma_dr_pair_pct sigma_r_one_pct fit_r_one_pct residual_pct} $rows]
 
-    lassign [::avert::pelgrom::spread [dict get $fit residuals]] rms largest
-    set widths [dict get $job widths]
-    set lengths [dict get $job lengths]
-    set lines [concat [list \
-        [list ar [format %.5g [expr {100 * [dict get $fit ar]}]] %*um] \
-        [list points [dict get $fit points] count] \
-        [list residual_rms [format %.3f [expr {100 * $rms}]] %] \
-        [list residual_max [format %.3f [expr {100 * $largest}]] %] \
-        [list w_min [format %g [lindex $widths 0]] um] \
-        [list w_max [format %g [lindex $widths end]] um] \
-        [list l_min [format %g [lindex $lengths 0]] um] \
-        [list l_max [format %g [lindex $lengths end]] um]] $lines]
+    set lines [concat [list [list ar [format %.5g [expr {100 * [dict get $fit ar]}]] %*um]] \
+                   [summary $fit $stats] $lines]
     set fit_text [table_text $job {name value unit} $lines]
     return [list resistance_$corner.txt $value_text mismatch_$corner.txt $mismatch_text fit_$corner.txt $fit_text]
 }
 
-# Write every table beside its target, then rename them all
+# Write every table of a device, all or nothing
 proc ::avert::characterise::write {folder files} {
-    set staged {}
-    try {
-        file mkdir $folder
-        foreach {name text} $files {
-            set path [file join $folder $name]
-            set temporary $path.part[pid]
-            lappend staged $temporary $path
-            set channel [open $temporary w]
-            fconfigure $channel -translation lf
-            puts -nonewline $channel $text
-            close $channel
-        }
-    } on error {message} {
-        foreach {temporary path} $staged {
-            file delete -- $temporary
-        }
-        error "nothing written: $message"
+    set paths {}
+    foreach {name text} $files {
+        lappend paths [file join $folder $name] $text
     }
-    set written {}
-    foreach {temporary path} $staged {
-        file rename -force -- $temporary $path
-        lappend written $path
-    }
-    return $written
+    return [::avert::files::write_all $paths]
 }
 
 # Direct Monte Carlo of one transistor geometry at one current

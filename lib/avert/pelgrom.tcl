@@ -88,20 +88,7 @@ proc ::avert::pelgrom::solve {matrix vector} {
 
 # Weighted least squares of rows {basis... target weight}
 proc ::avert::pelgrom::least_squares {rows} {
-    set size [expr {[llength [lindex $rows 0]] - 2}]
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
-    foreach row $rows {
-        set target [lindex $row end-1]
-        set weight [lindex $row end]
-        for {set i 0} {$i < $size} {incr i} {
-            lset vector $i [expr {[lindex $vector $i] + $weight * [lindex $row $i] * $target}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + $weight * [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
-    }
-    return [solve $matrix $vector]
+    return [solve {*}[normal_equations $rows]]
 }
 
 # Fit sigma(I/I) * sqrt(W L) = sqrt((gm/ID * (a0 + a1/W))^2 + ab^2)
@@ -142,10 +129,7 @@ proc ::avert::pelgrom::fet_fit {points} {
             lappend system [list $d0 [expr {$d0 / $w}] [expr {0.5 / $root * $scale}] \
                                 [expr {1.0 - $model}] $pairs]
         }
-        set matrix {}
-        set vector {}
-        set normal [normal_equations $system]
-        lassign $normal matrix vector
+        lassign [normal_equations $system] matrix vector
         for {set i 0} {$i < 3} {incr i} {
             lset matrix $i $i [expr {[lindex $matrix $i $i] * (1.0 + $damping)}]
         }
@@ -197,7 +181,7 @@ proc ::avert::pelgrom::fet_residuals {fit rows} {
     return $residuals
 }
 
-# Normal equations of rows {jacobian... residual weight}
+# Normal equations of rows {basis... target weight}
 proc ::avert::pelgrom::normal_equations {system} {
     set size [expr {[llength [lindex $system 0]] - 2}]
     set matrix [lrepeat $size [lrepeat $size 0.0]]
