@@ -281,15 +281,19 @@ Cost
 ``make data`` ran 268 decks (92 for each transistor and 84 for the resistor)
 in 175 s of user and 42 s of system CPU, 30 s of wall time with 8 workers.
 The largest decks are the 0.42/45 um stacks with 80 pairs (480 devices),
-about 1.9 s of CPU and 410 MB each. On a 2-core machine the same run takes
-about two minutes.
+about 1.9 s of CPU and 410 MB each. On a 2-core machine the same run should
+take about two minutes; that is estimated from the CPU total, not measured.
 
 Kit model fault at ss
 ---------------------
 
 At the ss corner the nfet_01v8 bin that holds W = 0.42 um and L near 20 um
-gives a negative gds below V_DS of about 0.1 V (-7.3e-8 S at 0.1 V, V_GS 0.6 V,
-27 C), and operating points with a device there in triode fail to converge.
+gives a negative gds below V_DS of about 0.1 V, and operating points with a
+device there in triode fail to converge. A V_DS sweep of one 0.42/20 um device
+at V_GS 0.6 V and 27 C (a scratch ngspice deck with the ss header, not kept)
+read -7.3e-8 S at 0.1 V. characterise-6.2 in tests/characterise.test keeps the
+failing case, a stack of two 0.42/20 um parts at 10 nA, as a listed miss in
+tests/misses, beside characterise-6.1, where 15 um parts solve.
 The bottom device of every stack is in triode, so stacks of 0.42/20 um parts
 fail at ss and ss_hot, and so did some single 0.42/20 um mirrors at ss_hot.
 In the same V_DS sweep, W = 0.5 um at 20 um and lengths of 18 um or less at

@@ -362,6 +362,35 @@ test characterise-5.3 {a resistor length below the kit's least fails} -body {
     avert::characterise::options [list -device res_xhigh_po -L {0.495 10} -mc 2 -seed 1 -limits $limits]
 } -returnCodes error -result {L 0.495 is below the kit's least 0.5}
 
+# Kit model at ss: a diode-connected stack of two nfet_01v8 parts
+
+# Solve one stack at ss and return the gate voltage
+proc ss_stack {name part} {
+    global limits scratch
+    set definition [dict get [avert::corners::read $limits] ss]
+    set folder [file join $scratch $name]
+    avert::ngspice::prepare $folder [join [list "* stack of two 0.42/$part um parts at ss" \
+        [avert::characterise::header $definition 0] \
+        "VDD vdd 0 1.8" "IR vdd g 10n" \
+        "X1 n1 g 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=$part" \
+        "X2 g g n1 0 sky130_fd_pr__nfet_01v8 W=0.42 L=$part" \
+        .control op "print v(g)" .endc .end] \n]
+    avert::ngspice::run_all [list $folder] 1 avert::characterise::quiet
+    return [avert::ngspice::values $folder v(g)]
+}
+
+test characterise-6.1 {a stack of 15 um parts solves at ss} -body {
+    set gate [ss_stack stack15 15]
+    expr {$gate > 0.4 && $gate < 0.9}
+} -result 1
+
+test characterise-6.2 {a stack of 20 um parts solves at ss} -body {
+    # The kit's ss bin for W 0.42 and L near 20 um turns gds negative below
+    # V_DS of about 0.1 V, so this operating point fails (listed in misses).
+    set gate [ss_stack stack20 20]
+    expr {$gate > 0.4 && $gate < 0.9}
+} -result 1
+
 # Specification corners
 
 test corners-1.1 {the limits file gives four corners} -body {

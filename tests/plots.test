@@ -62,8 +62,8 @@ test plots-1.1 {the committed tables give every SVG} -setup {
 } -result [list 0 [llength $expected] 1 {}]
 
 test plots-1.2 {a missing data folder fails} -body {
-    plots [file join [temporaryDirectory] nokit] [file join [temporaryDirectory] plots-nokit]
-} -match glob -result {1 {plots: data folder */nokit does not exist}}
+    plots [file join [temporaryDirectory] nodata] [file join [temporaryDirectory] plots-nodata]
+} -match glob -result {1 {plots: data folder */nodata does not exist}}
 
 test plots-1.3 {a garbled number fails} -setup {
     set data [data_with garbled.txt [file join pfet_01v8 gmid_ff.txt]]
