@@ -5,17 +5,19 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require avert::config
 
-# Return the trim8 configuration text with one line replaced
+set base [file join $root tests cases config hand.tcl]
+
+# Return the hand configuration text with one line replaced
 proc variant {key value} {
-    set channel [open [file join $::root cfg trim8.tcl] r]
+    set channel [open $::base r]
     set text [read $channel]
     close $channel
     return [regsub -line "^$key .*\$" $text "$key $value"]
 }
 
 test config-1.1 {the committed configuration reads} -body {
-    dict get [avert::config::read [file join $root cfg trim8.tcl]] src_l
-} -result 20
+    dict exists [avert::config::read [file join $root cfg trim8.tcl]] src_stack
+} -result 1
 
 test config-1.2 {a missing file fails} -body {
     avert::config::read [file join $root tests cases no_such.tcl]
@@ -47,7 +49,34 @@ test config-2.1 {the longest model bin passes} -body {
 
 test config-2.2 {one grid step past the longest bin fails} -body {
     avert::config::parse [variant src_l 20.005] case
-} -returnCodes error -match glob -result {*src_l 20.005 lies outside 0.15 to 20}
+} -returnCodes error -match glob -result {*src_l 20.005 in 1 parts gives 20.005 um, past the longest model bin of 20 um}
+
+test config-2.10 {a stack of three 15 um parts passes} -body {
+    set text [regsub -line {^src_stack .*$} [variant src_l 45] {src_stack 3}]
+    dict get [avert::config::parse $text case] src_stack
+} -result 3
+
+test config-2.11 {a stack that splits off the grid fails} -body {
+    set text [regsub -line {^src_stack .*$} [variant src_l 40.01] {src_stack 3}]
+    avert::config::parse $text case
+} -returnCodes error -match glob -result {*does not split into 3 parts*}
+
+test config-2.12 {a stack count that is not whole fails} -body {
+    avert::config::parse [variant src_stack 1.5] case
+} -returnCodes error -match glob -result {*src_stack '1.5' is not a whole number}
+
+test config-2.13 {a recorded corner figure reads} -body {
+    set text "[variant vdd 1.8]carry_sigma_lsb {tt 0.1 ss 0.11}\n"
+    dict get [avert::config::parse $text case] carry_sigma_lsb ss
+} -result 0.11
+
+test config-2.14 {a recorded corner figure that is not a number fails} -body {
+    avert::config::parse "[variant vdd 1.8]carry_sigma_lsb {tt nan}\n" case
+} -returnCodes error -match glob -result {*carry_sigma_lsb at tt 'nan' is not a number}
+
+test config-2.15 {a recorded corner figure without its value fails} -body {
+    avert::config::parse "[variant vdd 1.8]sigma_u {tt 0.01 ss}\n" case
+} -returnCodes error -match glob -result {*sigma_u * must be corner names with a value each}
 
 test config-2.3 {one grid step under the narrowest width fails} -body {
     avert::config::parse [variant sw_w 0.415] case

@@ -8,7 +8,8 @@ namespace eval ::avert::config {
         i_unit {real 1e-12 1e-3}
         vdd    {real 0.5 5.0}
         src_w  {length 0.42 100}
-        src_l  {length 0.15 20}
+        src_l  {length 0.15 160}
+        src_stack {count 1 8}
         cas_w  {length 0.42 100}
         cas_l  {length 0.15 20}
         sw_w   {length 0.42 100}
@@ -18,6 +19,26 @@ namespace eval ::avert::config {
         v_cas  {real 0.0 5.0}
     }
     variable grid 0.005
+
+    # Figures that size records for the benches and the reader, not drawn
+    variable recorded {
+        bits      {count 2 16}
+        fine      {count 1 8}
+        span      {real 0.01 5.0}
+        r1        {real 1.0 1e9}
+        src_gmid  {real 0.1 40}
+        sigma_u   {corners 0 1}
+        sigma_r   {corners 0 1}
+        carry_sigma_lsb {corners 0 10}
+        carry_sigma_v   {corners 0 1}
+        noise_unit_uv {real 0 1e6}
+        noise_bias_uv {real 0 1e6}
+        noise_res_uv  {real 0 1e6}
+        noise_uv      {real 0 1e6}
+    }
+
+    # Longest channel of one nfet_01v8 model bin
+    variable lbin 20
 }
 
 # Read a configuration file into a dict
@@ -36,6 +57,8 @@ proc ::avert::config::read {path} {
 # Parse configuration text, one 'key value' a line
 proc ::avert::config::parse {text {source configuration}} {
     variable schema
+    variable recorded
+    variable lbin
     set values [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -48,7 +71,7 @@ proc ::avert::config::parse {text {source configuration}} {
             error "$source:$number: expected 'key value', got '$line'"
         }
         lassign $line key value
-        if {![dict exists $schema $key]} {
+        if {![dict exists $schema $key] && ![dict exists $recorded $key]} {
             error "$source:$number: unknown key '$key'"
         }
         if {[dict exists $values $key]} {
@@ -68,6 +91,15 @@ proc ::avert::config::parse {text {source configuration}} {
         error "$source: missing [join $missing {, }]"
     }
 
+    # Split the source into model bins
+    set part [expr {[dict get $values src_l] / [dict get $values src_stack]}]
+    if {$part > $lbin + 1e-9} {
+        error "$source: src_l [dict get $values src_l] in [dict get $values src_stack] parts gives [format %g $part] um, past the longest model bin of $lbin um"
+    }
+    if {$part < 0.15 - 1e-9 || abs($part / 0.005 - round($part / 0.005)) > 1e-6} {
+        error "$source: src_l [dict get $values src_l] does not split into [dict get $values src_stack] parts on the 0.005 um grid of at least 0.15 um"
+    }
+
     if {[dict get $values v_cas] >= [dict get $values vdd]} {
         error "$source: v_cas [dict get $values v_cas] must lie below vdd [dict get $values vdd]"
     }
@@ -77,8 +109,13 @@ proc ::avert::config::parse {text {source configuration}} {
 # Check one value against its schema entry
 proc ::avert::config::check {key value where} {
     variable schema
+    variable recorded
     variable grid
-    set rule [dict get $schema $key]
+    if {[dict exists $schema $key]} {
+        set rule [dict get $schema $key]
+    } else {
+        set rule [dict get $recorded $key]
+    }
     set kind [lindex $rule 0]
 
     if {$kind eq "name"} {
@@ -87,8 +124,30 @@ proc ::avert::config::check {key value where} {
         }
         return $value
     }
-    if {![string is double -strict $value]} {
+    if {$kind eq "corners"} {
+        if {![string is list $value] || [llength $value] == 0 || [llength $value] % 2} {
+            error "$where: $key '$value' must be corner names with a value each"
+        }
+        dict for {corner number} $value {
+            if {![regexp {^[a-z][a-z0-9_]*$} $corner]} {
+                error "$where: $key corner '$corner' must be a lower-case name"
+            }
+            check_range $key $corner $number [lindex $rule 1] [lindex $rule 2] $where
+        }
+        return $value
+    }
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "$where: $key '$value' is not a number"
+    }
+    if {$kind eq "count"} {
+        if {![string is integer -strict $value]} {
+            error "$where: $key '$value' is not a whole number"
+        }
+        lassign $rule kind low high
+        if {$value < $low || $value > $high} {
+            error "$where: $key $value lies outside $low to $high"
+        }
+        return $value
     }
     if {$kind eq "choice"} {
         foreach allowed [lrange $rule 1 end] {
@@ -121,4 +180,14 @@ proc ::avert::config::pick {values keys} {
         dict set picked $key [dict get $values $key]
     }
     return $picked
+}
+
+# Check one corner's value of a recorded figure
+proc ::avert::config::check_range {key corner value low high where} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$where: $key at $corner '$value' is not a number"
+    }
+    if {$value < $low || $value > $high} {
+        error "$where: $key at $corner $value lies outside $low to $high"
+    }
 }
