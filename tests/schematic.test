@@ -7,7 +7,7 @@ lappend auto_path [file join $root lib]
 package require avert::schematic
 
 set params {
-    src_w 2.2 src_l 20 cas_w 1.0 cas_l 4.0 sw_w 0.42 sw_l 0.5
+    src_w 2.2 src_l 20 src_stack 1 cas_w 1.0 cas_l 4.0 sw_w 0.42 sw_l 0.5
     res_w 0.69 res_l 37.0 i_unit 20e-9 v_cas 0.7
 }
 set header "written by avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8"
@@ -106,6 +106,11 @@ test schematic-1.6 {a header over two lines fails} -body {
     ::avert::schematic::text trim8_unit $params "written by\navert emit"
 } -returnCodes error -match glob -result "schematic header must be one line*"
 
+test schematic-1.7 {a stack count that is not whole fails} -body {
+    progress "stack count"
+    ::avert::schematic::text trim8_unit [dict replace $params src_stack 1.5] $header
+} -returnCodes error -result "schematic of trim8_unit: src_stack must be a whole number of at least 1, got '1.5'"
+
 test schematic-2.1 {trim8_unit netlists with its ports and devices} -body {
     progress "netlisting trim8_unit through xschem"
     set text [netlist trim8_unit $params]
@@ -145,5 +150,43 @@ test schematic-2.4 {a missing schematic fails} -body {
         [file join $root tests cases no_such.sch] [file join $root build tests out] 2>@1} message
     set message
 } -match glob -result {*no_such.sch does not exist*}
+
+# Follow the source stack from VSS up through the devices gated by VB
+proc source_stack {text} {
+    set parts [dict filter [devices $text] script {name device} {
+        expr {[lindex $device 0 1] eq "VB"}
+    }]
+    set node VSS
+    set chain {}
+    while {1} {
+        set next [dict filter $parts script {name device} {
+            expr {[lindex $device 0 2] eq $node}
+        }]
+        if {[dict size $next] != 1} {
+            break
+        }
+        dict for {name device} $next {
+            lassign $device pins model values
+            lappend chain [list $model [dict get $values W] [dict get $values L] [lindex $pins 3]]
+            set node [lindex $pins 0]
+            set parts [dict remove $parts $name]
+        }
+    }
+    return [list $chain $node [dict size $parts]]
+}
+
+test schematic-2.5 {a stack of three netlists as three series parts under src} -body {
+    progress "netlisting trim8_unit with a source stack of three"
+    set text [netlist trim8_unit [dict replace $params src_w 0.75 src_l 45 src_stack 3]]
+    lassign [source_stack $text] chain top left
+    lassign [dict get [devices $text] Mcas] cascode
+    list $chain $top $left [lindex $cascode 2]
+} -result [list [lrepeat 3 {sky130_fd_pr__nfet_01v8 0.75 15 VSS}] src 0 src]
+
+test schematic-2.6 {a stack of one keeps the single source under src} -body {
+    progress "source stack of one"
+    lassign [source_stack [netlist trim8_unit $params]] chain top left
+    list $chain $top $left
+} -result {{{sky130_fd_pr__nfet_01v8 2.2 20 VSS}} src 0}
 
 cleanupTests

@@ -74,17 +74,37 @@ proc run_ngspice {name deck} {
     return $log
 }
 
-# Write the deck of the unit at OUT = 1.5 V with the bench bias
-proc unit_deck {} {
+# List the stages of the current path from VSS up, 'stage instance' pairs
+# A source stack of N parts has stages src1 to srcN, a single source has src.
+proc unit_stages {} {
     set netlist [file join $::root build netlist trim8_unit.spice]
     if {![file isfile $netlist]} {
         error "$netlist is missing (make netlist)"
     }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set parts [lsort -dictionary [regexp -all -line -inline {^XMsrc\d*(?=\s)} $text]]
+    if {[llength $parts] == 0} {
+        error "$netlist has no source device XMsrc"
+    }
+    set stages {}
+    foreach part $parts {
+        lappend stages [string tolower [string range $part 2 end]] [string tolower $part]
+    }
+    return [list {*}$stages cas xmcas sw xmon]
+}
+
+# Write the deck of the unit at OUT = 1.5 V with the bench bias
+proc unit_deck {stages} {
+    set netlist [file join $::root build netlist trim8_unit.spice]
     set device msky130_fd_pr__nfet_01v8
     set lets {}
-    foreach {stage instance} {src xmsrc cas xmcas sw xmon} {
+    set printed {}
+    foreach {stage instance} $stages {
         foreach quantity {gm gds gmbs vds} {
             append lets "let ${quantity}_$stage = @m.xdut.$instance.$device\[$quantity\]\n"
+            lappend printed ${quantity}_$stage
         }
     }
     return [string cat \
@@ -103,7 +123,7 @@ proc unit_deck {} {
         ".control\n" \
         "op\n" \
         $lets \
-        "print gm_src gds_src gmbs_src vds_src gm_cas gds_cas gmbs_cas vds_cas gm_sw gds_sw gmbs_sw vds_sw\n" \
+        "print $printed\n" \
         "ac lin 1 1m 1m\n" \
         "let rout_ac = 1/real(-i(vout))\n" \
         "print rout_ac\n" \
@@ -153,29 +173,60 @@ test unit_rout-1.9 {a truncated log fails} -body {
     spice_values "gm_src = \n" gm_src
 } -returnCodes error -match glob -result {*not a number}
 
+# Stack every stage on the resistance below it, gmbs dropped on request
+proc hand_rout {values stages {body 1}} {
+    set rout 0.0
+    foreach {stage instance} $stages {
+        set gm [dict get $values gm_$stage]
+        set gmbs [expr {$body * [dict get $values gmbs_$stage]}]
+        set gds [dict get $values gds_$stage]
+        set rout [cascode $rout $gm $gmbs $gds]
+    }
+    return $rout
+}
+
 # Simulate the unit once for the hand calculation
-set names {gm_src gds_src gmbs_src vds_src gm_cas gds_cas gmbs_cas vds_cas gm_sw gds_sw gmbs_sw vds_sw rout_ac}
 puts "unit_rout: running ngspice on trim8_unit at tt, OUT at 1.5 V"
+set stages {}
 set simulated {}
-if {[catch {spice_values [run_ngspice unit_rout [unit_deck]] $names} simulated]} {
-    puts "unit_rout: $simulated"
+if {[catch {
+    set stages [unit_stages]
+    set names {}
+    foreach {stage instance} $stages {
+        lappend names gm_$stage gds_$stage gmbs_$stage vds_$stage
+    }
+    lappend names rout_ac
+    set simulated [spice_values [run_ngspice unit_rout [unit_deck $stages]] $names]
+} message]} {
+    puts "unit_rout: $message"
+    set names rout_ac
     set simulated {}
 }
 
 test unit_rout-2.1 {the operating point is read} -body {
-    dict with simulated {}
-    foreach stage {src cas sw} {
-        puts [format "unit_rout: %-3s gm %.4g S  gds %.4g S  gmbs %.4g S  vds %.4f V" $stage \
-                  [set gm_$stage] [set gds_$stage] [set gmbs_$stage] [set vds_$stage]]
+    foreach {stage instance} $stages {
+        puts [format "unit_rout: %-4s gm %.4g S  gds %.4g S  gmbs %.4g S  vds %.4f V" $stage \
+                  [dict get $simulated gm_$stage] [dict get $simulated gds_$stage] \
+                  [dict get $simulated gmbs_$stage] [dict get $simulated vds_$stage]]
     }
     llength [dict keys $simulated]
 } -result [llength $names]
 
-test unit_rout-2.2 {every stage is saturated in weak inversion} -body {
-    dict with simulated {}
+# The lower parts of a source stack work in triode, so only the whole
+# source gets the saturation test.
+test unit_rout-2.2 {source, cascode and switch are saturated in weak inversion} -body {
+    set drops [dict create src 0.0]
+    foreach {stage instance} $stages {
+        set vds [dict get $simulated vds_$stage]
+        if {[string match src* $stage]} {
+            dict set drops src [expr {[dict get $drops src] + $vds}]
+        } else {
+            dict set drops $stage $vds
+        }
+    }
     set low {}
-    foreach stage {src cas sw} {
-        if {[set vds_$stage] < 4 * 0.02585} {
+    dict for {stage vds} $drops {
+        if {$vds < 4 * 0.02585} {
             lappend low $stage
         }
     }
@@ -183,10 +234,10 @@ test unit_rout-2.2 {every stage is saturated in weak inversion} -body {
 } -result {}
 
 test unit_rout-2.3 {hand output resistance matches the small-signal one} -body {
-    dict with simulated {}
-    set source [expr {1.0 / $gds_src}]
-    set pair [cascode $source $gm_cas $gmbs_cas $gds_cas]
-    set hand [cascode $pair $gm_sw $gmbs_sw $gds_sw]
+    set source [hand_rout $simulated [lrange $stages 0 end-4]]
+    set pair [hand_rout $simulated [lrange $stages 0 end-2]]
+    set hand [hand_rout $simulated $stages]
+    set rout_ac [dict get $simulated rout_ac]
     set error [expr {$hand / $rout_ac - 1.0}]
     puts [format "unit_rout: source %.4g Ohm, with cascode %.4g Ohm, with switch %.4g Ohm" $source $pair $hand]
     puts [format "unit_rout: small-signal %.4g Ohm, hand differs by %+.2f %%" $rout_ac [expr {100 * $error}]]
@@ -194,10 +245,8 @@ test unit_rout-2.3 {hand output resistance matches the small-signal one} -body {
 } -result 1
 
 test unit_rout-2.4 {dropping the body effect is caught} -body {
-    dict with simulated {}
-    set pair [cascode [expr {1.0 / $gds_src}] $gm_cas 0 $gds_cas]
-    set hand [cascode $pair $gm_sw 0 $gds_sw]
-    set error [expr {$hand / $rout_ac - 1.0}]
+    set hand [hand_rout $simulated $stages 0]
+    set error [expr {$hand / [dict get $simulated rout_ac] - 1.0}]
     puts [format "unit_rout: without gmbs the hand value differs by %+.2f %%" [expr {100 * $error}]]
     expr {abs($error) > $tolerance}
 } -result 1
@@ -219,8 +268,7 @@ proc bench_deck {} {
 # chord is lower because the output switch leaves saturation near 1.2 V,
 # and a factor of 2 or a reversed sign still falls far outside.
 test unit_rout-3.1 {the bench chord lies near the hand value at mid-swing} -body {
-    dict with simulated {}
-    set hand [cascode [cascode [expr {1.0 / $gds_src}] $gm_cas $gmbs_cas $gds_cas] $gm_sw $gmbs_sw $gds_sw]
+    set hand [hand_rout $simulated $stages]
     set bench [dict get [spice_values [run_ngspice unit_bench [bench_deck]] rout_gohm] rout_gohm]
     set error [expr {$bench * 1e9 / $hand - 1.0}]
     puts [format "unit_rout: bench chord %.4g Ohm, hand at 1.5 V %.4g Ohm, chord differs by %+.2f %%" \

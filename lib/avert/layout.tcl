@@ -4,7 +4,7 @@ package provide avert::layout 0.1
 namespace eval ::avert::layout {
     variable here [file dirname [file normalize [info script]]]
     variable keys {
-        trim8_unit {src_w src_l cas_w cas_l sw_w sw_l}
+        trim8_unit {src_w src_l src_stack cas_w cas_l sw_w sw_l}
         trim8_res  {res_w res_l}
     }
 }

@@ -47,6 +47,18 @@ proc ::avert::schematic::length {cell params key} {
     return $value
 }
 
+# Look up one whole count
+proc ::avert::schematic::count {cell params key} {
+    if {![dict exists $params $key]} {
+        error "schematic of $cell needs parameter $key"
+    }
+    set value [dict get $params $key]
+    if {![string is integer -strict $value] || $value < 1} {
+        error "schematic of $cell: $key must be a whole number of at least 1, got '$value'"
+    }
+    return [expr {int($value)}]
+}
+
 # Place one symbol
 proc ::avert::schematic::place {symbol x y rotation flip attributes} {
     return "C {$symbol} $x $y $rotation $flip {$attributes}"
@@ -103,14 +115,27 @@ proc ::avert::schematic::unit {params} {
     foreach key {src_w src_l cas_w cas_l sw_w sw_l} {
         set $key [length trim8_unit $params $key]
     }
+    set stack [count trim8_unit $params src_stack]
+    set part_l [regsub {\.?0+$} [format %.3f [expr {$src_l / $stack}]] ""]
 
     # Place the ports
     set lines [ports {
         ipin VB ipin VCAS ipin ON ipin ONB opin OUT opin DUMP iopin VSS
     } -230]
 
-    # Stack the source and cascode
-    lappend lines {*}[nfet Msrc 400 0 $src_w $src_l "" VB VSS VSS]
+    # Stack the source parts from VSS up to src
+    for {set index 1} {$index <= $stack} {incr index} {
+        set name [expr {$stack == 1 ? "Msrc" : "Msrc$index"}]
+        set below [expr {$index == 1 ? "VSS" : "src[expr {$index - 1}]"}]
+        set y [expr {($stack - $index) * 100}]
+        lappend lines {*}[nfet $name 400 $y $src_w $part_l "" VB $below VSS]
+    }
+    for {set index 1} {$index < $stack} {incr index} {
+        set y [expr {($stack - $index) * 100}]
+        lappend lines [wire 420 [expr {$y - 30}] 420 [expr {$y - 70}] src$index]
+    }
+
+    # Place the cascode above the source
     lappend lines {*}[nfet Mcas 400 -100 $cas_w $cas_l "" VCAS "" VSS]
     lappend lines [wire 420 -70 420 -50 src] [wire 420 -50 420 -30 src]
     lappend lines [label 420 -50 src 1]
