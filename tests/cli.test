@@ -47,9 +47,9 @@ test cli-1.4 {emit needs a configuration} -body {
     run emit
 } -result {1 {avert emit: -config is required}}
 
-test cli-1.5 {size says it is not built} -body {
-    lindex [run size -bits 8] 0
-} -result 3
+test cli-1.5 {size with a missing option fails with its message} -body {
+    lrange [run size -bits 8] 0 1
+} -result {1 {avert size: -fine is required}}
 
 test cli-1.6 {a list that the shell split at its spaces is joined again} -body {
     package require avert::cli

@@ -8,7 +8,9 @@ namespace eval ::avert::cli {
   avert emit -config cfg/trim8.tcl ?-xschem xschem/trim8? ?-magic magic/trim8?
   avert characterise -device D -L {..} -mc N -seed S ?-W {..}? ?-corners {..}? ?-density {..}?
       ?-out data/sky130? ?-limits signoff/trim8.limits.toml? ?-jobs N? ?-work build/characterise?
-  size is not built yet}
+  avert size -bits N -fine M -coarse K -iunit I -dnl D -sigma S -out cfg/BLOCK.tcl
+      ?-inl 1? ?-span 0.6? ?-samples 40? ?-yield 0.9? ?-corners {tt ss ff ss_hot}? ?-data data/sky130?
+      ?-seed 5? ?-draws 50000? ?-pairs 1000? ?-load 1p? ?-cvb 10p? ?-jobs N? ?-work build/size?}
 }
 
 # Run one command line and return the exit code
@@ -33,8 +35,11 @@ proc ::avert::cli::main {arguments} {
                 return 0
             }
             size {
-                puts stderr "avert $subcommand: not built yet (signoff/pending, avert:$subcommand)"
-                return 3
+                package require avert::size
+                foreach path [::avert::size::main $arguments] {
+                    puts "avert size: wrote $path"
+                }
+                return 0
             }
             help - -help - --help {
                 puts $usage
