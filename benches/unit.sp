@@ -5,14 +5,13 @@
 * output resistance near 1 TOhm, well under what the cell reaches.
 .option gmin=1e-18 reltol=1e-6
 
-* Start the bias loop near its working point. From a cold start the ideal
-* reference can settle at a false solution with VB in the kilovolts.
-.nodeset v(vb)=0.5
-
 * Supply and bias
 VDD vdd 0 {vdd}
 VCAS vcas 0 {vcas}
-IREF vdd vb {iref}
+
+* Reference that gives way above the supply. A plain ideal source can settle
+* at a false solution with VB in the kilovolts.
+BREF vdd vb I={iref}*0.5*(1-tanh((v(vb)-{vdd})/0.05))
 
 * Replica with OUT tied to VB
 XREF vb vcas vdd 0 vb vdd 0 trim8_unit

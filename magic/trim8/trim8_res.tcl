@@ -1,6 +1,6 @@
 # written by avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8
 set res_w 0.69
-set res_l 37.32
+set res_l 37.33
 
 
 # Pick the kit generator for the width

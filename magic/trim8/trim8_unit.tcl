@@ -1,6 +1,7 @@
 # written by avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8
-set src_w 2.2
-set src_l 20
+set src_w 0.79
+set src_l 44.925
+set src_stack 3
 set cas_w 1.0
 set cas_l 4.0
 set sw_w 0.42
@@ -131,10 +132,18 @@ proc trim8_unit::draw {} {
     variable device
 
     # Stage the devices
-    stage source 1 $::src_w $::src_l 1 0
-    stage cascode 2 $::cas_w $::cas_l 0 1
-    stage on 3 $::sw_w $::sw_l 1 0
-    stage off 4 $::sw_w $::sw_l 1 0
+    set part_l [regsub {\.?0+$} [format %.3f [to_grid [expr {double($::src_l) / $::src_stack}]]] ""]
+    set sources {}
+    for {set index 1} {$index <= $::src_stack} {incr index} {
+        lappend sources source$index
+        stage source$index $index $::src_w $part_l 1 0
+    }
+    set slot $::src_stack
+    stage cascode [incr slot] $::cas_w $::cas_l 0 1
+    stage on [incr slot] $::sw_w $::sw_l 1 0
+    stage off [incr slot] $::sw_w $::sw_l 1 0
+    set first [lindex $sources 0]
+    set last [lindex $sources end]
 
     # Tap and VSS rail heights
     set tap_bottom 0.16
@@ -145,9 +154,18 @@ proc trim8_unit::draw {} {
     # implants of abutting cells stay inside the cell and 0.38 apart.
     set margin 0.32
 
+    # Chain the source parts on shared drain columns unless the gates clash
+    set shared [expr {[lindex [middle [size $first right]] 0] - [lindex [middle [size $first left]] 0]}]
+    set poly_pitch [expr {[lindex [size $first poly] 2] + 0.21 - [lindex [size $first poly] 0]}]
+    set head_pitch [expr {[lindex [size $first head] 2] + 0.33 - [lindex [size $first head] 0]}]
+    set source_x [up_to_grid [expr {$margin - [lindex [size $first all] 0]}]]
+    set part_x [list $source_x]
+    foreach name [lrange $sources 1 end] {
+        lappend part_x [up_to_grid [expr {[lindex $part_x end] + max($shared, $poly_pitch, $head_pitch)}]]
+    }
+
     # Order source, cascode and switches
-    set source_x [up_to_grid [expr {$margin - [lindex [size source all] 0]}]]
-    set cascode_x [up_to_grid [expr {$source_x + [lindex [size source all] 2] + 0.27
+    set cascode_x [up_to_grid [expr {[lindex $part_x end] + [lindex [size $last all] 2] + 0.27
         - [lindex [size cascode all] 0]}]]
     set on_x [up_to_grid [expr {$cascode_x + [lindex [size cascode all] 2] + 0.27
         - [lindex [size on all] 0]}]]
@@ -163,7 +181,7 @@ proc trim8_unit::draw {} {
     # keeps that contact 0.235 um from the tap.
     set cascode_bottom [lindex [size cascode all] 1]
     set cascode_head [lindex [size cascode head] 1]
-    set source_bottom [lindex [size source all] 1]
+    set source_bottom [lindex [size $first all] 1]
     set base [up_to_grid [expr {max($tap_top + 0.075 - $cascode_bottom, $tap_top + 0.235 - $cascode_head,
         [lindex $vss_box 3] + 0.17 - $cascode_head, $tap_top + 0.27,
         $tap_top + 0.075 - $source_bottom)}]]
@@ -173,7 +191,9 @@ proc trim8_unit::draw {} {
     set pair_y [up_to_grid [expr {$link_top + 0.25 - [lindex [size on left] 1]}]]
 
     # Place the devices
-    place source $source_x $base
+    foreach name $sources x $part_x {
+        place $name $x $base
+    }
     place cascode $cascode_x $base
     place on $on_x $pair_y
     place off $off_x $pair_y
@@ -193,14 +213,14 @@ proc trim8_unit::draw {} {
     set dump_left [up_to_grid [expr {max([lindex [middle [part off right]] 0] - 0.13, $off_via_x + 0.28)}]]
 
     # Lift VB above the switch gate vias if needed
-    lassign [part source head] head_x0 head_y0 head_x1 head_y1
+    lassign [part $first head] head_x0 head_y0 head_x1 head_y1
     set vb_bottom [up_to_grid [expr {max($head_y0 - 0.03, $gate_via_y + 0.27)}]]
     set vb_top [expr {$vb_bottom + 0.23}]
 
     # Round up to 0.46 um columns and 0.34 um rows
     set width_need [expr {max([lindex [part off all] 2] + $margin, $dump_left + 0.33)}]
     set height_need [expr {max($vb_top + 0.07, $gate_via_y + 1.31)}]
-    foreach name {source cascode on off} {
+    foreach name [list {*}$sources cascode on off] {
         set height_need [expr {max($height_need, [lindex [part $name all] 3] + 0.105)}]
     }
     set width [expr {ceil($width_need / 0.46 - 1e-6) * 0.46}]
@@ -224,11 +244,21 @@ proc trim8_unit::draw {} {
     rect m1 {*}$vss_box
 
     # Tie the source column to the tap
-    lassign [part source left] x0 - x1 -
+    lassign [part $first left] x0 - x1 -
     rect li $x0 $tap_bottom $x1 [expr {$base + 0.1}]
 
+    # Bridge the source part columns where the gate heads set them apart
+    foreach lower [lrange $sources 0 end-1] upper [lrange $sources 1 end] {
+        lassign [part $lower right] x0 y0 gap_x0 y1
+        lassign [part $upper left] gap_x1 - x1 -
+        if {$gap_x1 > $gap_x0 + 1e-6} {
+            rect ndiff $gap_x0 $base $gap_x1 [expr {$base + $::src_w}]
+            rect li $x0 [expr {$y0 - 0.08}] $x1 [expr {$y1 + 0.08}]
+        }
+    }
+
     # Link source drain to cascode source
-    set x0 [lindex [part source right] 0]
+    set x0 [lindex [part $last right] 0]
     set x1 [lindex [part cascode left] 2]
     rect li $x0 $base $x1 [expr {$base + min($::src_w, $::cas_w)}]
 
@@ -249,9 +279,12 @@ proc trim8_unit::draw {} {
     rect mcon $cas_x0 $cas_y0 $cas_x1 $cas_y1
     rect m1 {*}$vcas_box
 
-    # Draw the VB rail on the source gate
-    rect li $head_x0 $head_y0 $head_x1 [expr {$vb_top - 0.03}]
-    rect mcon $head_x0 [expr {$vb_bottom + 0.03}] $head_x1 [expr {$vb_top - 0.03}]
+    # Draw the VB rail on the source gates
+    foreach name $sources {
+        lassign [part $name head] head_x0 head_y0 head_x1 head_y1
+        rect li $head_x0 $head_y0 $head_x1 [expr {$vb_top - 0.03}]
+        rect mcon $head_x0 [expr {$vb_bottom + 0.03}] $head_x1 [expr {$vb_top - 0.03}]
+    }
     rect m1 {*}$vb_box
 
     # Take the switch gates up to their bars
