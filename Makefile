@@ -17,7 +17,10 @@ CHARACTERISE := ./avert characterise -out $(DATA) -jobs $(JOBS)
 FET_LISTS := -W '0.42 1 5' -L '1 2 5 15 45' -area '2 80' -mc 80
 RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
 
-.PHONY: all test emit emit-check netlist gds data plots signoff clean
+SIZE_trim8 := -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3
+SIZE := ./avert size $(SIZE_$(CONFIG)) -data $(DATA) -jobs $(JOBS)
+
+.PHONY: all test emit emit-check netlist gds data size size-check plots signoff clean
 
 all: netlist gds
 
@@ -41,6 +44,15 @@ data:
 	$(CHARACTERISE) -device nfet_01v8 $(FET_LISTS) -seed 7
 	$(CHARACTERISE) -device pfet_01v8 $(FET_LISTS) -seed 8
 	$(CHARACTERISE) -device res_xhigh_po $(RES_LISTS) -seed 9
+
+# Size the configuration from the tables
+size:
+	$(SIZE) -out cfg/$(CONFIG).tcl
+
+# Size again into build/cfg for the rebuilt comparison
+size-check:
+	rm -rf build/cfg build/size
+	$(SIZE) -out build/cfg/$(CONFIG).tcl -work build/size
 
 # Draw the characterisation plots
 plots:

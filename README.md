@@ -7,11 +7,11 @@ avert-dnl sizes, draws and checks fine-coarse current-steering trim DACs on the 
 | Command | What it does | State |
 |---|---|---|
 | `avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under data/sky130/ (doc/characterise.rst) | built |
-| `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | writes a sized configuration | not built yet |
+| `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo and writes the configuration (doc/size.rst) | built |
 | `avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematics and Magic Tcl layouts of trim8_unit and trim8_res | built |
 | `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off | built |
 
-`make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables. Until `avert size` exists, cfg/trim8.tcl holds provisional hand values. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
+`make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
 
 ## Set-up on a fresh machine
 
@@ -25,7 +25,7 @@ Run the tests:
 
     make test
 
-`bash .ci/run` does both on a clean clone. It installs the Debian packages it needs (tcl, tcllib, make, patch, rsync, gnuplot-nox, time), gives xschem a $HOME/.xschem folder, draws the characterisation plots (`make plots`, SVG under build/plots), builds every netlist and layout from source, characterises the devices again into build/data (`make data DATA=build/data/sky130`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+`bash .ci/run` does both on a clean clone. It installs the Debian packages it needs (tcl, tcllib, make, patch, rsync, gnuplot-nox, time), gives xschem a $HOME/.xschem folder, draws the characterisation plots (`make plots`, SVG under build/plots), builds every netlist and layout from source, characterises the devices again into build/data (`make data DATA=build/data/sky130`), sizes trim8 again into build/cfg (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
 
 ## Tools
 
