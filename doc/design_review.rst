@@ -41,9 +41,13 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
        0.75 mV um^2 for nfet_01v8 at every corner, doc/characterise.rst),
        and characterise-4.3 in tests/characterise.test holds the tt fit to
        a direct Monte Carlo of 400 pairs of 0.7/30 um at 20 nA, outside the
-       fit set (1.5541 % against 1.5435 %, 10 % allowed). Not built yet:
-       the size confirmation (pending row avert:size) and the carry_sigma
-       row.
+       fit set (1.5541 % against 1.5435 %, 10 % allowed). Sizing part:
+       ``make size`` confirms the chosen 0.79/44.925 um stack of three with
+       1000 pairs at each corner, and the fit lies 1.4 % to 2.3 % below it
+       (doc/size.rst). size-5.1 to size-5.4 in tests/size.test print the
+       difference at each corner and fail past 10 %, and size-4.3 and
+       size-4.5 hold the search inside the characterised range. Not built
+       yet: the carry_sigma row.
    * - R3
      - Cold operating points on a 354-transistor proxy cost 2 s each, so
        66 codes and 160 runs break the 60-minute CI.
@@ -69,7 +73,10 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
        unit test holds the carry-sigma formula to a hand calculation with
        the sqrt(71) and sqrt(43) terms. A fixed-seed miss stays listed and
        never changes a limit.
-     - Not built yet: the size unit tests and the carry_sigma row.
+     - size-1.2 and size-1.3 hold the carry factors to sqrt(71), sqrt(43)
+       and the two-bit hand values, so a sqrt(2) error fails. The recorded
+       carry sigma comes from 1000-pair sigmas (size-5.5). Not built yet:
+       the carry_sigma row.
    * - R6
      - Sizing to sigma_carry = DNL/3 for one carry gives a probability of
        0.04 that 40 samples pass DNL and 0.01 for INL.
@@ -77,16 +84,23 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - size treats -sigma as a block yield target and sizes with its own
        behavioural Monte Carlo so that 40 samples at four corners pass with
        90 % probability (sigma_u about 1.1 %).
-     - Not built yet: the size yield test, and the dnl and inl rows.
+     - size-3.1 and size-3.2 hold the behavioural Monte Carlo to the
+       reference probabilities, and size-2.1 to size-2.4 hold its DNL and
+       INL edges to hand calculations. ``make size`` allows sigma_u 1.115 %
+       by the yield rule against 1.847 % by the thesis rule
+       (doc/size.rst). Not built yet: the dnl and inl rows.
    * - R7
      - 31 weak-inversion units give about 205 uV rms of noise at full
        scale against 100 uV. A 4.7 pF load fixes it and breaks settling.
      - minor
      - The miss is expected and the row is a stretch row. size will offer a
        noise objective with strong-inversion units and an on-chip filter.
-     - Not built yet: the noise bench (the stretch row is noted by signoff,
-       which takes no pending row for it) and the size noise estimate
-       against ``.noise``.
+     - size writes a hand noise estimate into cfg/trim8.tcl: 271 uV rms at
+       tt and full scale for the chosen unit (gm/ID 14.5), of which 178 uV
+       from the units (doc/size.rst). Not built yet: the noise bench (the
+       stretch row is noted by signoff, which takes no pending row for it),
+       the comparison of the estimate with ``.noise`` of the block, and
+       the noise objective of size.
    * - R8
      - A bias that does not track R1 would still pass the wide span window
        (0.69 V at ss and 0.51 V at ff), so the span row cannot show it.
@@ -102,7 +116,8 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - minor
      - The test asserts 34.648 uV for the source part and 34.71 uV for the
        RMS total, each within 0.01 uV.
-     - Not built yet: the size unit test (pending row avert:size).
+     - size-1.1 in tests/size.test asserts 49.04, 34.648 and 34.71 uV,
+       each within 0.01 uV.
    * - R10
      - Monte Carlo decks grow worse than linearly: 4000 kit devices cost
        56 s and 3.1 GB where 1000 cost 3.2 s, and a 6000-device confirmation
@@ -114,8 +129,10 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - Characterisation part: ``make data`` ran 268 decks, the largest
        1.9 s of CPU and 410 MB, 217 s of CPU in all (doc/characterise.rst,
        Cost). characterise-3.1 shows that the seeds follow the sorted
-       lists. Not built yet: the size confirmation decks (pending row
-       avert:size).
+       lists. Sizing part: ``make size`` ran 48 confirmation decks a round
+       (unit cell decks of 100 pairs, 1000 kit devices, and resistor decks
+       of 500 pairs, each with its own seed), 398 s of ngspice CPU for two
+       rounds, the largest deck 0.78 GB (doc/size.rst, Cost).
    * - R11
      - A noise hand model with the units alone gives 205 uV where a
        38-unit proxy gives 254 uV from the units and 330 uV with the shared
@@ -123,7 +140,11 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - serious
      - The hand model has unit, bias and resistor terms, with the unit
        noise factor from ``.noise`` of one unit.
-     - Not built yet: the noise bench and the size noise study.
+     - size's estimate takes the unit term and the VB line term from
+       ``.noise`` of one unit (0.73 x 2qI a unit at 100 kHz at tt) and
+       adds 4kTR of R1 + R2. Not built yet: the bias block, whose own noise
+       the estimate leaves out, the noise bench with its comparisons, and
+       the size noise study.
    * - R12
      - ngspice 45 gives res_xhigh_po no thermal noise, so the noise bench
        would drop the 61 uV resistor term.
@@ -144,4 +165,5 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - minor
      - The table reads 0.98 and 0.94, and the test takes its tolerance
        from both draw counts.
-     - Not built yet: the size yield test (pending row avert:size).
+     - size-3.2 takes its tolerance as three standard errors of both the
+       10^5 tool draws and the 2 x 10^5 reference draws.

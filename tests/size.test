@@ -271,6 +271,27 @@ test size-5.7 {gm/ID of the committed source against its own operating point} -b
     expr {abs($direct / [dict get $config src_gmid] - 1) < 0.05}
 } -result 1
 
+# Noise estimate against closed forms
+
+test size-7.1 {the resistor noise term against kT/C through the band} -body {
+    set source [dict create w [dict get $config src_w] l [dict get $config src_l] stack [dict get $config src_stack]]
+    set resistor [dict create value [dict create tt [dict get $config r1]]]
+    set work_job [dict replace $job work [file join $scratch noise]]
+    set estimate [avert::size::noise $work_job $source $resistor tt]
+
+    # 4kTR through one pole, integrated from 1 Hz to 1 MHz
+    set total [expr {8 * [dict get $config r1]}]
+    set capacitance 1.1e-12
+    set corner [expr {1.0 / (2 * acos(-1) * $total * $capacitance)}]
+    set kelvin 300.15
+    set power [expr {1.380649e-23 * $kelvin / $capacitance * 2 / acos(-1) * (atan(1e6 / $corner) - atan(1.0 / $corner))}]
+    set hand [expr {sqrt($power) * 1e6}]
+    set sum [expr {sqrt([dict get $estimate unit] ** 2 + [dict get $estimate bias] ** 2 + [dict get $estimate resistor] ** 2)}]
+    progress [format "resistor term %.2f uV against %.2f uV by hand; total %.1f uV" [dict get $estimate resistor] $hand [dict get $estimate total]]
+    list [expr {abs([dict get $estimate resistor] / $hand - 1) < 0.01}] [expr {abs($sum / [dict get $estimate total] - 1) < 1e-9}] \
+        [expr {abs([dict get $estimate total] - [dict get $config noise_uv]) < 0.1}]
+} -result {1 1 1}
+
 # Bad input: clear message, non-zero exit, nothing written
 
 set out [file join $scratch bad trim8.tcl]
