@@ -145,20 +145,7 @@ proc ::avert::characterise::options {arguments} {
     }
 
     # Corners
-    set known [::avert::corners::read $option(limits)]
-    if {![string is list $option(corners)] || [llength $option(corners)] == 0} {
-        error "-corners '$option(corners)' is not a list of corners"
-    }
-    set corners {}
-    foreach name $option(corners) {
-        if {![dict exists $known $name]} {
-            error "unknown corner '$name' (known in $option(limits): [join [dict keys $known] {, }])"
-        }
-        if {$name in [dict keys $corners]} {
-            error "corner $name is given twice"
-        }
-        dict set corners $name [dict get $known $name]
-    }
+    set corners [::avert::corners::select $option(limits) $option(corners)]
 
     # Workers
     set jobs $option(jobs)

@@ -75,3 +75,22 @@ proc ::avert::corners::finish {corners current path} {
     }
     return $current
 }
+
+# Corners of a limits file by name, in the order given
+proc ::avert::corners::select {path names} {
+    set known [read $path]
+    if {![string is list $names] || [llength $names] == 0} {
+        error "-corners '$names' is not a list of corners"
+    }
+    set corners [dict create]
+    foreach name $names {
+        if {![dict exists $known $name]} {
+            error "unknown corner '$name' (known in $path: [join [dict keys $known] {, }])"
+        }
+        if {[dict exists $corners $name]} {
+            error "corner $name is given twice"
+        }
+        dict set corners $name [dict get $known $name]
+    }
+    return $corners
+}

@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file dirname $here]
 package require avert::pelgrom
+package require avert::tables
 
 namespace eval ::avert::plots {
     variable corners {tt ss ff ss_hot}
@@ -71,20 +72,8 @@ proc ::avert::plots::main {arguments} {
 
 # Non-blank lines that are not comments, as a list of line number and words
 proc ::avert::plots::lines {path} {
-    if {![file isfile $path]} {
-        error "table $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set result {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::avert::tables::lines $path] {
         lappend result $number [regexp -all -inline {\S+} $line]
     }
     return $result

@@ -131,20 +131,7 @@ proc ::avert::size::options {arguments} {
     }
 
     # Corners
-    set known [::avert::corners::read $option(limits)]
-    if {![string is list $option(corners)] || [llength $option(corners)] == 0} {
-        error "-corners '$option(corners)' is not a list of corners"
-    }
-    set corners [dict create]
-    foreach name $option(corners) {
-        if {![dict exists $known $name]} {
-            error "unknown corner '$name' (known in $option(limits): [join [dict keys $known] {, }])"
-        }
-        if {[dict exists $corners $name]} {
-            error "corner $name is given twice"
-        }
-        dict set corners $name [dict get $known $name]
-    }
+    set corners [::avert::corners::select $option(limits) $option(corners)]
     set vdd ""
     dict for {name definition} $corners {
         if {$vdd eq ""} {
