@@ -18,7 +18,6 @@ namespace eval ::avert::size {
     variable out_bias 1.5
 
     variable devices_a_deck 1000
-    variable source_device nfet_01v8
     variable resistor_device res_xhigh_po
     variable grid 0.005
     variable res_grid 0.01
@@ -715,6 +714,7 @@ proc ::avert::size::pairs_deck {job definition source pairs seed} {
                    [string trimright [::avert::characterise::header $definition 1]] ".option seed=$seed"]
     lappend lines "VDD vdd 0 [dict get $definition vdd]" "VCAS vcas 0 [dict get $unit_cell v_cas]" \
         "VOUT out 0 $out_bias"
+
     # Feed each replica from a current that gives way above the supply. A plain
     # ideal source can settle at a false solution with the gate in kilovolts,
     # and a nodeset on every gate costs more than twice the CPU time.

@@ -73,7 +73,7 @@ proc ::avert::yield::limits {fine coarse sigma_r dnl inl normals} {
         set r2 [expr {$r2 + 1.0 + $sigma_r * [lindex $normals $index]}]
     }
     set rt [expr {$r1 + $r2}]
-    
+
     # Fine bits: 2^b units each, as offset and slope in sigma_u
     set next [expr {$fine_units + 1}]
     set bit_slope {}
@@ -95,7 +95,7 @@ proc ::avert::yield::limits {fine coarse sigma_r dnl inl normals} {
         }
         lappend fine_slope $sum
     }
-    
+
     # Coarse running sums
     set coarse_slope [list 0.0]
     set sum 0.0
@@ -104,11 +104,11 @@ proc ::avert::yield::limits {fine coarse sigma_r dnl inl normals} {
         incr next
         lappend coarse_slope $sum
     }
-    
+
     # Own LSB from the end points
     set lsb0 [expr {($rt * $coarse_units + $r1 * $fine_units) / double($top)}]
     set lsb1 [expr {($rt * [lindex $coarse_slope end] + $r1 * [lindex $fine_slope end]) / double($top)}]
-    
+
     # DNL limits on every fine step and every carry
     set low 0.0
     set high $ceiling
