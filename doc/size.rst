@@ -255,6 +255,13 @@ largest 0.78 GB. Each behavioural Monte Carlo run of 50000 DACs took 12.9 s
 run took 326 s of wall time with 4 workers, and its Monte Carlo of 262 units
 took 14.1 s for 10000 DACs, so about 70 s for 50000.
 
+CI runs the tests (1.5 min of CPU time for ``make test``), ``make data``
+(3.6 min) and ``make size-check`` (7.8 min, as ``make size`` above), about
+13 CPU minutes for the first row of the CI budget in the architecture, which
+planned 8. The confirmation takes two rounds for trim8 and is most of it. On
+a 2-core machine that row should take about 7 minutes of wall time, which is
+estimated from these CPU times and not run.
+
 Checks
 ------
 

@@ -113,10 +113,9 @@ proc unit_deck {stages} {
         ".include $netlist\n" \
         ".param vcas=[bench_param vcas] iref=[bench_param iref]\n" \
         ".option gmin=1e-18 reltol=1e-6\n" \
-        ".nodeset v(vb)=0.5\n" \
         "VDD vdd 0 {vdd}\n" \
         "VCAS vcas 0 {vcas}\n" \
-        "IREF vdd vb {iref}\n" \
+        "BREF vdd vb I={iref}*0.5*(1-tanh((v(vb)-{vdd})/0.05))\n" \
         "XREF vb vcas vdd 0 vb vdd 0 trim8_unit\n" \
         "XDUT vb vcas vdd 0 out vdd 0 trim8_unit\n" \
         "VOUT out 0 dc 1.5 ac 1\n" \
