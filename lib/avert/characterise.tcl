@@ -5,6 +5,7 @@ package require avert::corners
 package require avert::ngspice
 package require avert::pelgrom
 package require avert::files
+package require avert::options
 
 namespace eval ::avert::characterise {
     # Kit devices, with the drawing limits and the longest model bin
@@ -38,30 +39,10 @@ proc ::avert::characterise::main {arguments} {
 proc ::avert::characterise::options {arguments} {
     variable devices
     variable grid
-    set typed {}
-    set words $arguments
-    array set option {device "" L "" W "" mc "" seed "" corners {tt ss ff ss_hot}
-        out data/sky130 density "" jobs "" work build/characterise
-        limits signoff/trim8.limits.toml area ""}
-    set names {device.arg L.arg W.arg mc.arg seed.arg corners.arg out.arg
-        density.arg jobs.arg work.arg limits.arg area.arg}
-    while {[set status [cmdline::getopt words $names name value]] > 0} {
-        set option($name) $value
-        if {$name ni {out jobs work}} {
-            append typed " -$name " [expr {[llength $value] == 1 ? $value : "{$value}"}]
-        }
-    }
-    if {$status < 0} {
-        error $value
-    }
-    if {[llength $words]} {
-        error "unexpected argument '[lindex $words 0]'"
-    }
-    foreach name {device L mc seed} {
-        if {$option($name) eq ""} {
-            error "-$name is required"
-        }
-    }
+    lassign [::avert::options::parse $arguments {device "" L "" W "" mc "" seed ""
+        corners {tt ss ff ss_hot} out data/sky130 density "" jobs "" work build/characterise
+        limits signoff/trim8.limits.toml area ""} {out jobs work} {device L mc seed}] given typed
+    array set option $given
 
     # Device
     set device $option(device)

@@ -1,6 +1,6 @@
 # Fine-coarse DAC sizing
 package provide avert::size 0.1
-package require cmdline
+package require avert::options
 package require avert::corners
 package require avert::ngspice
 package require avert::pelgrom
@@ -53,32 +53,11 @@ proc ::avert::size::si {name text} {
 
 # Read and check the options into a job dict
 proc ::avert::size::options {arguments} {
-    set typed {}
-    set words $arguments
-    array set option {bits "" fine "" coarse "" iunit "" dnl "" sigma "" out ""
-        inl 1 span 0.6 samples 40 yield 0.9 corners {tt ss ff ss_hot} data data/sky130
+    lassign [::avert::options::parse $arguments {bits "" fine "" coarse "" iunit "" dnl "" sigma ""
+        out "" inl 1 span 0.6 samples 40 yield 0.9 corners {tt ss ff ss_hot} data data/sky130
         seed 5 draws 50000 pairs 1000 load 1p cvb 10p limits signoff/trim8.limits.toml
-        jobs "" work build/size}
-    set names {bits.arg fine.arg coarse.arg iunit.arg dnl.arg sigma.arg out.arg inl.arg
-        span.arg samples.arg yield.arg corners.arg data.arg seed.arg draws.arg pairs.arg
-        load.arg cvb.arg limits.arg jobs.arg work.arg}
-    while {[set status [cmdline::getopt words $names name value]] > 0} {
-        set option($name) $value
-        if {$name ni {jobs work out}} {
-            append typed " -$name " [expr {[llength $value] == 1 ? $value : "{$value}"}]
-        }
-    }
-    if {$status < 0} {
-        error $value
-    }
-    if {[llength $words]} {
-        error "unexpected argument '[lindex $words 0]'"
-    }
-    foreach name {bits fine coarse iunit dnl sigma out} {
-        if {$option($name) eq ""} {
-            error "-$name is required"
-        }
-    }
+        jobs "" work build/size} {jobs work out} {bits fine coarse iunit dnl sigma out}] given typed
+    array set option $given
 
     # Bits
     foreach name {bits fine coarse} {
