@@ -114,4 +114,14 @@ test config-3.1 {the unit bench biases the cascode at the configured v_cas} -bod
     expr {$bench == [dict get [avert::config::read [file join $root cfg trim8.tcl]] v_cas]}
 } -result 1
 
+test config-2.16 {one stack part past the greatest count fails} -body {
+    avert::config::parse [variant src_stack 9] case
+} -returnCodes error -match glob -result {*src_stack 9 lies outside 1 to 8}
+
+test config-2.17 {a recorded sigma just past its range fails, just inside passes} -body {
+    set inside [dict get [avert::config::parse "[variant vdd 1.8]sigma_u {tt 1.0}\n" case] sigma_u tt]
+    catch {avert::config::parse "[variant vdd 1.8]sigma_u {tt 1.0001}\n" case} message
+    list $inside [string match {*sigma_u at tt 1.0001 lies outside 0 to 1} $message]
+} -result {1.0 1}
+
 cleanupTests
