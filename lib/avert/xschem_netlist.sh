@@ -38,7 +38,7 @@ draft=$scratch/$cell.spice
 echo "xschem_netlist: $schematic -> $netlist"
 xschem -n -s -q -x -r --rcfile "$rcfile" \
     --preinit "set XSCHEM_TMP_DIR {$scratch}" \
-    --tcl "set lvs_netlist 1; set undo_type memory; set bespice_listen_port {}" \
+    --tcl "append XSCHEM_LIBRARY_PATH {:$(cd "$(dirname "$schematic")" && pwd)}; set lvs_netlist 1; set undo_type memory; set bespice_listen_port {}" \
     -o "$scratch" "$schematic" </dev/null >"$scratch/log" 2>&1
 status=$?
 
