@@ -124,4 +124,77 @@ test config-2.17 {a recorded sigma just past its range fails, just inside passes
     list $inside [string match {*sigma_u at tt 1.0001 lies outside 0 to 1} $message]
 } -result {1.0 1}
 
+# Bias group
+
+set bias_base [file join $root tests cases config bias.tcl]
+
+# Return the bias case text with one line replaced or dropped
+proc bias_variant {key value} {
+    set channel [open $::bias_base r]
+    set text [read $channel]
+    close $channel
+    if {$value eq ""} {
+        return [regsub -line "^$key .*\$" $text ""]
+    }
+    return [regsub -line "^$key .*\$" $text "$key $value"]
+}
+
+test config-4.1 {the bias case reads} -body {
+    set values [avert::config::parse [bias_variant bias_m 10] case]
+    list [dict get $values rb_top] [dict get $values rb_cas] [dict get $values rb_w] [dict get $values cvb_m]
+} -result {6 1 0.35 8}
+
+test config-4.2 {the committed configuration holds the bias group} -body {
+    set values [avert::config::read [file join $root cfg trim8.tcl]]
+    expr {[dict exists $values rb_l] && [dict exists $values cvb_m]}
+} -result 1
+
+test config-4.3 {a bias group without one key fails and names it} -body {
+    avert::config::parse [bias_variant rb_cas ""] case
+} -returnCodes error -match glob -result {case: the bias keys come together, * without rb_cas}
+
+test config-4.4 {a bias key alone fails} -body {
+    avert::config::parse "[variant vdd 1.8]rb_top 6\n" case
+} -returnCodes error -match glob -result {case: the bias keys come together, rb_top without bias_m, rb_w, rb_l, rb_cas, cvb_w, cvb_l, cvb_m}
+
+foreach {number key value message} {
+    5.1  bias_m 0       {*bias_m 0 lies outside 1 to 100}
+    5.2  bias_m 101     {*bias_m 101 lies outside 1 to 100}
+    5.3  rb_w   0.36    {*rb_w 0.36 is not one of 0.35, 0.69, 1.41, 2.85, 5.73}
+    5.4  rb_l   0.49    {*rb_l 0.49 lies outside 0.5 to 1000}
+    5.5  rb_l   1000.01 {*rb_l 1000.01 lies outside 0.5 to 1000}
+    5.6  rb_l   112.815 {*rb_l 112.815 is not on the 0.01 um grid}
+    5.7  rb_top 0       {*rb_top 0 lies outside 1 to 100}
+    5.8  rb_top 101     {*rb_top 101 lies outside 1 to 100}
+    5.9  rb_cas 0       {*rb_cas 0 lies outside 1 to 100}
+    5.10 rb_cas 101     {*rb_cas 101 lies outside 1 to 100}
+    5.11 cvb_w  0.415   {*cvb_w 0.415 lies outside 0.42 to 100}
+    5.12 cvb_w  100.005 {*cvb_w 100.005 lies outside 0.42 to 100}
+    5.13 cvb_w  9.287   {*cvb_w 9.287 is not on the 0.005 um grid}
+    5.14 cvb_l  20.005  {*cvb_l 20.005 lies outside 0.15 to 20}
+    5.15 cvb_l  0.145   {*cvb_l 0.145 lies outside 0.15 to 20}
+    5.16 cvb_m  -1      {*cvb_m -1 lies outside 0 to 1000}
+    5.17 cvb_m  1001    {*cvb_m 1001 lies outside 0 to 1000}
+    5.18 rb_top seven   {*rb_top 'seven' is not a number}
+    5.19 cvb_m  8.5     {*cvb_m '8.5' is not a whole number}
+    5.20 rb_l   112.81u {*rb_l '112.81u' is not a number}
+    5.21 rb_w   {}      {*the bias keys come together, * without rb_w}
+} {
+    test config-$number "bias key $key '$value' fails" -body {
+        if {$value eq ""} {
+            avert::config::parse [bias_variant $key ""] case
+        } else {
+            avert::config::parse [bias_variant $key $value] case
+        }
+    } -returnCodes error -match glob -result $message
+}
+
+test config-5.22 {the bias edges pass: cvb_l 20, cvb_m 0, rb_l 1000, bias_m 100} -body {
+    set results {}
+    foreach {key value} {cvb_l 20 cvb_m 0 rb_l 1000 bias_m 100 rb_top 100 cvb_w 0.42} {
+        lappend results [dict get [avert::config::parse [bias_variant $key $value] case] $key]
+    }
+    set results
+} -result {20 0 1000 100 100 0.42}
+
 cleanupTests

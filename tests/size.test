@@ -292,6 +292,115 @@ test size-7.1 {the resistor noise term against kT/C through the band} -body {
         [expr {abs([dict get $estimate total] - [dict get $config noise_uv]) < 0.1}]
 } -result {1 1 1}
 
+# Bias sizing against a hand calculation
+
+test size-8.1 {bias segments: R_B from VB and the target current, V_CAS from the tap ratio} -body {
+    set table [dict get $job tables tt res]
+    lassign [dict get $table widths 0.35] sheet end
+    set vb 0.6364
+    set design [avert::bias::segments 1.8 $vb 200e-9 $table 0.35]
+    set count [expr {[dict get $design rb_top] + [dict get $design rb_cas]}]
+
+    # R_B = (VDD - VB)/I_REF = 5.818 MOhm; taps of 6 and 7 segments by hand
+    set hand [expr {(1.8 - $vb) / 200e-9}]
+    set drawn [expr {$count * ($sheet * [dict get $design rb_l] / 0.35 + $end)}]
+    set six [expr {$vb + (1.8 - $vb) / 6.0}]
+    set seven [expr {$vb + (1.8 - $vb) / 7.0}]
+    progress [format "R_B %.4f MOhm by hand, %d x 0.35/%s um gives %.4f MOhm; V_CAS %.4f V (6 segments %.4f V)" \
+                  [expr {$hand / 1e6}] $count [dict get $design rb_l] [expr {$drawn / 1e6}] [dict get $design vcas] $six]
+    list $count [dict get $design rb_top] [dict get $design rb_cas] \
+        [expr {abs($drawn / $hand - 1) < 1e-4}] [expr {abs([dict get $design vcas] - $seven) < 1e-12}] \
+        [expr {abs($six - 0.8) > 0.01}]
+} -result {7 6 1 1 1 1}
+
+test size-8.2 {bias tap: exactly 10 mV off passes, a hair further takes more segments} -body {
+    set table [dict get $job tables tt res]
+    # Seven segments put V_CAS at VB + (1.8 - VB)/7, which is 0.81 V for VB 0.645 V.
+    # At VB 0.6451 V every count from 7 to 14 misses by more than 10 mV, and
+    # 2 of 15 gives 0.7991 V.
+    set edge [avert::bias::segments 1.8 0.645 200e-9 $table 0.35]
+    set past [avert::bias::segments 1.8 0.6451 200e-9 $table 0.35]
+    set counts {}
+    foreach design [list $edge $past] {
+        lappend counts [expr {[dict get $design rb_top] + [dict get $design rb_cas]}] [dict get $design rb_cas]
+    }
+    set counts
+} -result {7 1 15 2}
+
+test size-8.3 {bias capacitor: least count of probe devices, width trimmed to the target} -body {
+    # 10 pF from 1.3466 pF at 10 um: 7.426 devices, so 8 of 10 x 7.426/8 = 9.2826 um, up to 9.285
+    set trimmed [avert::bias::capacitor 10e-12 1.3466e-12 10 20]
+    set whole [avert::bias::capacitor 10e-12 [expr {10e-12 / 7}] 10 20]
+    set over [avert::bias::capacitor 10e-12 [expr {10e-12 / 7 * (1 - 1e-6)}] 10 20]
+    set none [avert::bias::capacitor 0 1.3466e-12 10 20]
+    lmap design [list $trimmed $whole $over $none] {list [dict get $design cvb_m] [dict get $design cvb_w]}
+} -result {{8 9.285} {7 10} {8 8.755} {0 10}}
+
+foreach {number about arguments message} {
+    8.4 {VB at the supply} {1.8 1.8 200e-9} {bias: VB 1.8 V lies outside 0 to the supply 1.8 V}
+    8.5 {VB above the V_CAS target} {1.8 0.81 200e-9} {bias: VB 0.8100 V is not below the V_CAS target 0.8 V}
+    8.6 {a garbled VB} {1.8 0.6x 200e-9} {bias: vb '0.6x' is not a number}
+    8.7 {no reference current} {1.8 0.6364 0} {bias: the reference current 0 A must be above 0}
+} {
+    test size-$number "bias segments refuse $about" -body {
+        avert::bias::segments {*}$arguments [dict get $job tables tt res] 0.35
+    } -returnCodes error -result $message
+}
+
+test size-8.8 {bias segments refuse a width the tables lack} -body {
+    avert::bias::segments 1.8 0.6364 200e-9 [dict get $job tables tt res] 0.5
+} -returnCodes error -result {bias: the resistor table has no width 0.5}
+
+test size-8.9 {the committed bias keys follow from the tables and the recorded VB} -body {
+    # The configuration's comment line gives VB at tt from the bias check
+    set channel [open [file join $root cfg trim8.tcl] r]
+    set text [read $channel]
+    close $channel
+    regexp {# Bias at tt: VB ([0-9.]+) mV} $text -> vb_mv
+    set table [dict get $job tables tt res]
+    lassign [dict get $table widths [dict get $config rb_w]] sheet end
+    set count [expr {[dict get $config rb_top] + [dict get $config rb_cas]}]
+    set r_b [expr {$count * ($sheet * [dict get $config rb_l] / [dict get $config rb_w] + $end)}]
+    set current [expr {(1.8 - $vb_mv / 1e3) / $r_b / [dict get $config bias_m]}]
+    set vcas [expr {$vb_mv / 1e3 + (1.8 - $vb_mv / 1e3) * [dict get $config rb_cas] / double($count)}]
+    progress [format "committed bias: I_U %.4f nA by hand from VB %s mV, V_CAS %.4f V" [expr {$current * 1e9}] $vb_mv $vcas]
+    list [expr {abs($current / [dict get $config i_unit] - 1) < 0.005}] [expr {abs($vcas - 0.8) <= 0.01}]
+} -result {1 1}
+
+# The bias check of the committed cell with its limits moved to the corner figures
+set cell [avert::config::pick $config {src_w src_l src_stack cas_w cas_l sw_w sw_l}]
+set unit_resistor [dict create w [dict get $config res_w] l [dict get $config res_l] value {}]
+foreach corner {tt ss ff ss_hot} {
+    lassign [dict get $job tables $corner res widths [dict get $config res_w]] sheet end
+    dict set unit_resistor value $corner [expr {$sheet * [dict get $config res_l] / [dict get $config res_w] + $end}]
+}
+set bias_job [dict replace $job work [file join $scratch bias] jobs 2]
+
+# Run the bias sizing with one limit replaced; returns the error or ok
+proc bias_with {name value} {
+    set saved [set ::avert::bias::$name]
+    set ::avert::bias::$name $value
+    try {
+        avert::bias::size $::bias_job $::cell $::unit_resistor tt progress
+        return ok
+    } on error {message} {
+        return $message
+    } finally {
+        set ::avert::bias::$name $saved
+    }
+}
+
+test size-8.10 {the bias check: V_CAS just inside the window at ss_hot passes, just past fails} -body {
+    # ss_hot gives 0.7906 V and ss 0.8136 V
+    list [bias_with vcas_window {0.7906 0.8137}] [bias_with vcas_window {0.7907 0.8137}] \
+        [bias_with vcas_window {0.7906 0.8135}]
+} -match glob -result {ok {bias: V_CAS 0.7906 V at ss_hot lies outside 0.7907 to 0.8137 V; nothing written} {bias: V_CAS 0.8136 V at ss lies outside 0.7906 to 0.8135 V; nothing written}}
+
+test size-8.11 {the bias check: a budget just under the ff current fails} -body {
+    # ff draws 237.43 nA
+    list [bias_with budget 237.5e-9] [bias_with budget 237.4e-9]
+} -result {ok {bias: the bias draws 0.2374 uA at ff, over the 0.2374 uA budget; nothing written}}
+
 # Bad input: clear message, non-zero exit, nothing written
 
 set out [file join $scratch bad trim8.tcl]
@@ -308,7 +417,8 @@ foreach {number about words message} [list \
         6.10 {a garbled gm/ID table} [list -data [file join $cases garbled_gmid] -corners tt] {*gmid_tt.txt:5: 7 values for 8 columns*} \
         6.11 {a current that is not a number} {-iunit twenty} {*-iunit 'twenty' is not a number*} \
         6.12 {an unknown corner} {-corners {tt hot}} {*unknown corner 'hot'*} \
-        6.13 {a yield of one} {-yield 1} {*-yield '1' must lie between 0 and 1*}] {
+        6.13 {a yield of one} {-yield 1} {*-yield '1' must lie between 0 and 1*} \
+        6.16 {a negative VB capacitance} {-cvb -1p} {*-cvb -1p must be 0 or more*}] {
     test size-$number "bad input: $about" -body {
         file delete -force [file dirname $out]
         set options [dict create -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out $out \

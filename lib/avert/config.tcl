@@ -37,6 +37,18 @@ namespace eval ::avert::config {
         noise_uv      {real 0 1e6}
     }
 
+    # Bias block keys, all or none
+    variable bias {
+        bias_m {count 1 100}
+        rb_w   {choice 0.35 0.69 1.41 2.85 5.73}
+        rb_l   {length 0.5 1000 0.01}
+        rb_top {count 1 100}
+        rb_cas {count 1 100}
+        cvb_w  {length 0.42 100}
+        cvb_l  {length 0.15 20}
+        cvb_m  {count 0 1000}
+    }
+
     # Longest channel of one nfet_01v8 model bin
     variable lbin 20
 }
@@ -58,6 +70,7 @@ proc ::avert::config::read {path} {
 proc ::avert::config::parse {text {source configuration}} {
     variable schema
     variable recorded
+    variable bias
     variable lbin
     set values [dict create]
     set number 0
@@ -71,7 +84,7 @@ proc ::avert::config::parse {text {source configuration}} {
             error "$source:$number: expected 'key value', got '$line'"
         }
         lassign $line key value
-        if {![dict exists $schema $key] && ![dict exists $recorded $key]} {
+        if {![dict exists $schema $key] && ![dict exists $recorded $key] && ![dict exists $bias $key]} {
             error "$source:$number: unknown key '$key'"
         }
         if {[dict exists $values $key]} {
@@ -89,6 +102,20 @@ proc ::avert::config::parse {text {source configuration}} {
     }
     if {[llength $missing]} {
         error "$source: missing [join $missing {, }]"
+    }
+
+    # Take the bias keys as a group
+    set given {}
+    set missing {}
+    foreach key [dict keys $bias] {
+        if {[dict exists $values $key]} {
+            lappend given $key
+        } else {
+            lappend missing $key
+        }
+    }
+    if {[llength $given] && [llength $missing]} {
+        error "$source: the bias keys come together, [join $given {, }] without [join $missing {, }]"
     }
 
     # Split the source into model bins
@@ -110,9 +137,12 @@ proc ::avert::config::parse {text {source configuration}} {
 proc ::avert::config::check {key value where} {
     variable schema
     variable recorded
+    variable bias
     variable grid
     if {[dict exists $schema $key]} {
         set rule [dict get $schema $key]
+    } elseif {[dict exists $bias $key]} {
+        set rule [dict get $bias $key]
     } else {
         set rule [dict get $recorded $key]
     }

@@ -9,6 +9,7 @@ package require avert::yield
 package require avert::files
 package require avert::characterise
 package require avert::config
+package require avert::bias
 
 namespace eval ::avert::size {
     # Cascode, switches and cascode bias from the unit cell study (doc/unit_rout.rst)
@@ -335,6 +336,11 @@ proc ::avert::size::run {job} {
                  $step [expr {1e3 * $step * $corner_lsb}]]
     }
 
+    # Bias of the array
+    set cell [dict merge $unit_cell [dict create src_w [dict get $source w] src_l [dict get $source l] \
+                  src_stack [dict get $source stack]]]
+    set bias [::avert::bias::size $job $cell $resistor $nominal ::avert::size::say]
+
     # Noise estimate
     set noise [noise $job $source $resistor $nominal]
 
@@ -342,7 +348,7 @@ proc ::avert::size::run {job} {
     set values [dict merge $unit_cell [dict create \
         src_w [dict get $source w] src_l [dict get $source l] src_stack [dict get $source stack] \
         res_w [dict get $resistor w] res_l [dict get $resistor l]]]
-    set text [config_text $job $best $values $sigma_u $sigma_r $carry $carry_v $noise $nominal]
+    set text [config_text $job $best $values $sigma_u $sigma_r $carry $carry_v $noise $nominal $bias]
     ::avert::config::parse $text [dict get $job out]
     set written [::avert::files::write_all [list [dict get $job out] $text]]
     say "done in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall,\
@@ -915,7 +921,7 @@ proc ::avert::size::noise {job source resistor corner} {
 }
 
 # Configuration text: the drawn values, then the recorded figures
-proc ::avert::size::config_text {job best values sigma_u sigma_r carry carry_v noise nominal} {
+proc ::avert::size::config_text {job best values sigma_u sigma_r carry carry_v noise nominal bias} {
     set source [dict get $best source]
     set resistor [dict get $best resistor]
     set lines [list "# written by [dict get $job command]"]
@@ -923,7 +929,8 @@ proc ::avert::size::config_text {job best values sigma_u sigma_r carry carry_v n
         "# Thesis rule sigma_u [expr {[dict get $best by_thesis] < 0 ? "none" : [percent [dict get $best by_thesis]]}],\
 yield rule [percent [dict get $best by_yield]]; units and resistors [format %.1f [dict get $best area]] um^2." \
         "# Noise figures are the hand estimate at [dict get $noise corner] and full scale, with the VB line behind\
-[format %g [expr {[dict get $job cvb] * 1e12}]] pF and a [format %g [expr {[dict get $job load] * 1e12}]] pF load."
+[format %g [expr {[dict get $job cvb] * 1e12}]] pF and a [format %g [expr {[dict get $job load] * 1e12}]] pF load." \
+        [::avert::bias::comment $bias]
     set r1 [dict get $resistor value $nominal]
     foreach {key value} [list \
             block [dict get $job block] bits [dict get $job bits] fine [dict get $job fine] \
@@ -936,6 +943,7 @@ yield rule [percent [dict get $best by_yield]]; units and resistors [format %.1f
             sw_w [dict get $values sw_w] sw_l [dict get $values sw_l] \
             res_w [format %g [dict get $values res_w]] res_l [format %.2f [dict get $values res_l]] \
             r1 [format %.1f $r1] v_cas [dict get $values v_cas] \
+            {*}[::avert::bias::values $bias] \
             sigma_u [list {*}$sigma_u] sigma_r [list {*}$sigma_r] \
             carry_sigma_lsb [list {*}$carry] carry_sigma_v [list {*}$carry_v] \
             noise_unit_uv [format %.1f [dict get $noise unit]] noise_bias_uv [format %.1f [dict get $noise bias]] \

@@ -1,0 +1,22 @@
+# trim8 hand values with the bias group, the reader tests' bias case
+block trim8
+i_unit 20e-9
+vdd 1.8
+src_w 0.79
+src_l 44.925
+src_stack 3
+cas_w 1.0
+cas_l 4.0
+sw_w 0.42
+sw_l 0.5
+res_w 0.69
+res_l 37.33
+v_cas 0.8
+bias_m 10
+rb_w 0.35
+rb_l 112.81
+rb_top 6
+rb_cas 1
+cvb_w 9.285
+cvb_l 20
+cvb_m 8
