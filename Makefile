@@ -5,11 +5,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; point it at the folder that holds sky130A)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := trim8_unit trim8_res
+CELLS := trim8_unit trim8_res trim8_dummy trim8_array trim8_ladder trim8_bias trim8_decoder trim8
+LAYOUT_CELLS := trim8_unit trim8_res
 EMIT := avert emit -config cfg/$(CONFIG).tcl -xschem xschem/$(CONFIG) -magic magic/$(CONFIG)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+VIEWS := $(wildcard xschem/$(CONFIG)/*.sch xschem/$(CONFIG)/*.sym)
 
 DATA ?= data/sky130
 JOBS ?= $(shell nproc)
@@ -62,7 +64,8 @@ netlist: $(NETLISTS)
 
 gds: $(GDS)
 
-build/netlist/%.spice: xschem/$(CONFIG)/%.sch lib/avert/xschem_netlist.sh
+# A cell's netlist holds every subcell under it, so it follows all the views
+build/netlist/%.spice: xschem/$(CONFIG)/%.sch $(VIEWS) lib/avert/xschem_netlist.sh
 	lib/avert/xschem_netlist.sh $< build/netlist
 
 build/gds/%.gds: magic/$(CONFIG)/%.tcl lib/avert/magic_build.tcl

@@ -189,4 +189,161 @@ test schematic-2.6 {a stack of one keeps the single source under src} -body {
     list $chain $top $left
 } -result {{{sky130_fd_pr__nfet_01v8 2.2 20 VSS}} src 0}
 
+# Emit every view of a configuration and netlist one cell
+proc netlist_all {cell params {extra {}}} {
+    global root header
+    package require avert::emit
+    set folder [exec mktemp -d]
+    try {
+        ::avert::emit::run $params $folder [file join $folder magic] $header
+        foreach path $extra {
+            file copy $path $folder
+        }
+        set path [file join $folder $cell.sch]
+        puts [exec sh [file join $root lib avert xschem_netlist.sh] $path [file join $folder out] 2>@1]
+        set channel [open [file join $folder out $cell.spice]]
+        set text [read $channel]
+        close $channel
+    } finally {
+        file delete -force $folder
+    }
+    return $text
+}
+
+# Return the lines of one subckt, joined where they continue
+proc subckt {text name} {
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\.subckt $name\\M" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+        if {$inside && [string match .ends* $line]} {
+            break
+        }
+    }
+    return $lines
+}
+
+package require avert::config
+set trim8 [::avert::config::read [file join $root cfg trim8.tcl]]
+set whole [netlist_all trim8 $trim8]
+
+test schematic-3.1 {the array holds 38 units and 34 dummies on their own nets} -body {
+    progress "array nets"
+    set units {}
+    set dummies 0
+    foreach line [lrange [subckt $whole trim8_array] 1 end-1] {
+        if {[string match *PININFO* $line]} continue
+        set fields [lrange $line 1 end-1]
+        switch -- [lindex $line end] {
+            trim8_dummy {
+                incr dummies
+                if {$fields ne "VSS"} {
+                    lappend units bad
+                }
+            }
+            trim8_unit {
+                lassign $fields vb vcas on off drain dump vss
+                lappend units [list $vb $vcas $on $off $drain $dump $vss]
+            }
+        }
+    }
+    set gates {}
+    set bad [expr {"bad" in $units}]
+    foreach unit $units {
+        lassign $unit vb vcas on off drain dump vss
+        set complement [regsub {^C(\d+)$} [regsub {^(F\d+)$} $on {\1B}] {CB\1}]
+        if {$vb ne "VB" || $vcas ne "VCAS" || $dump ne "VDD" || $vss ne "VSS" || $complement ne $off
+                || ($drain ne "OUT" && ![string match F* $on]) || ($drain ne "FINE" && [string match F* $on])} {
+            set bad 1
+        }
+        dict incr gates $on
+    }
+    set counts [lsort -unique [lmap segment [lsearch -all -inline [dict keys $gates] C*] {dict get $gates $segment}]]
+    list [llength $units] $dummies [llength [lsearch -all -inline [dict keys $gates] C*]] $counts \
+        [dict get $gates F1] [dict get $gates F2] [dict get $gates F4] $bad
+} -result {38 34 31 1 1 2 4 0}
+
+test schematic-3.2 {the dummy ties every gate and outer node to VSS} -body {
+    progress "dummy"
+    set lines [subckt $whole trim8_dummy]
+    set outer {}
+    foreach line [lrange $lines 2 end-1] {
+        lassign $line name drain gate source body
+        lappend outer $gate $body
+        if {$name in {XMon XMoff}} {
+            lappend outer $drain
+        }
+    }
+    list [lindex $lines 0] [llength [lrange $lines 2 end-1]] [lsort -unique $outer]
+} -result {{.subckt trim8_dummy VSS} 6 VSS}
+
+test schematic-3.3 {the ladder has R1 between VDD and FINE and seven units to OUT} -body {
+    progress "ladder"
+    set chain {}
+    set shorted 0
+    foreach line [lrange [subckt $whole trim8_ladder] 2 end-1] {
+        lassign $line name a b body cell
+        if {$a eq "VSS" && $b eq "VSS"} {
+            incr shorted
+        } else {
+            dict set chain $a $b
+        }
+    }
+    set node FINE
+    set steps 0
+    while {[dict exists $chain $node] && $steps < 20} {
+        set node [dict get $chain $node]
+        incr steps
+    }
+    list [dict get $chain VDD] $steps $node $shorted
+} -result {FINE 7 OUT 2}
+
+test schematic-3.4 {the top cell has the block's ports and four subcells} -body {
+    progress "top cell"
+    set lines [subckt $whole trim8]
+    set cells {}
+    foreach line [lrange $lines 2 end-1] {
+        lappend cells [lindex $line 0] [lindex $line end]
+    }
+    list [lindex $lines 0] $cells
+} -result {{.subckt trim8 D0 D1 D2 D3 D4 D5 D6 D7 OUT VDD VSS} {xdec trim8_decoder xarr trim8_array xlad trim8_ladder xbias trim8_bias}}
+
+test schematic-3.5 {every symbol lists its pins in the order of its subckt} -body {
+    progress "symbol pin order"
+    set wrong {}
+    foreach cell {trim8_unit trim8_res trim8_dummy trim8_array trim8_ladder trim8_bias trim8_decoder trim8} {
+        set pins [lmap {kind net} [::avert::schematic::pins_of $cell $trim8] {set net}]
+        set symbol [::avert::schematic::symbol $cell $trim8 $header]
+        set boxes [regexp -all -inline -line {^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) } $symbol]
+        set names [lmap {all name} $boxes {set name}]
+        set ports [lrange [lindex [subckt $whole $cell] 0] 2 end]
+        if {$names ne $pins || $names ne $ports} {
+            lappend wrong $cell
+        }
+    }
+    set wrong
+} -result {}
+
+test schematic-3.6 {the trim8 symbol drops into a user's schematic beside a kit capacitor} -body {
+    progress "trim8 symbol in a user's schematic"
+    set text [netlist_all user $trim8 [list [file join $root tests cases symbol user.sch]]]
+    regsub -all {\n\+} $text { } text
+    list [regexp -line -inline {^xtrim .*$} $text] [regexp -line -inline {^XC1 .*$} $text] \
+        [regexp -line -inline {^\.subckt trim8 .*$} $text]
+} -result {{{xtrim CODE[0] CODE[1] CODE[2] CODE[3] CODE[4] CODE[5] CODE[6] CODE[7] TUNE VPWR VGND trim8}} {{XC1 TUNE VGND sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1}} {{.subckt trim8 D0 D1 D2 D3 D4 D5 D6 D7 OUT VDD VSS}}}
+
+test schematic-3.7 {an array plan the generator can't place fails} -body {
+    ::avert::schematic::text trim8_array [dict replace $trim8 fine 2] $header
+} -returnCodes error -result {array plan: the fine bits are placed for 3 fine bits only, got 2}
+
+test schematic-3.8 {an array without bits fails} -body {
+    ::avert::schematic::text trim8_array [dict remove $trim8 bits] $header
+} -returnCodes error -result {schematic of trim8_array needs parameter bits}
+
 cleanupTests

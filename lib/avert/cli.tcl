@@ -114,5 +114,6 @@ proc ::avert::cli::emit {arguments} {
     foreach path [::avert::emit::run $params $option(xschem) $option(magic) $header] {
         puts "avert emit: wrote $path"
     }
+    puts "avert emit: [::avert::emit::plan_line $params]"
     return 0
 }

@@ -5,21 +5,47 @@ package require avert::layout
 package require avert::files
 
 namespace eval ::avert::emit {
-    variable cells {trim8_unit trim8_res}
+    variable schematics {
+        trim8_unit trim8_res trim8_dummy trim8_array trim8_ladder
+        trim8_bias trim8_decoder trim8
+    }
+    variable layouts {trim8_unit trim8_res}
 }
 
 # Write every view of a configuration, all or nothing
+# Every cell gets a symbol too, because xschem netlists a hierarchy
+# through the symbols of its subcells.
 proc ::avert::emit::run {params xschem_dir magic_dir header} {
-    variable cells
+    variable schematics
+    variable layouts
 
     # Build every text before writing any
     set files {}
-    foreach cell $cells {
+    foreach cell $schematics {
         lappend files [file join $xschem_dir $cell.sch] \
             [::avert::schematic::text $cell $params $header]
+        lappend files [file join $xschem_dir $cell.sym] \
+            [::avert::schematic::symbol $cell $params $header]
+    }
+    foreach cell $layouts {
         lappend files [file join $magic_dir $cell.tcl] \
             [::avert::layout::text $cell $params $header]
     }
 
     return [::avert::files::write_all $files]
+}
+
+# Describe the array plan in one line
+proc ::avert::emit::plan_line {params} {
+    package require avert::plan
+    set fine [dict get $params fine]
+    set plan [::avert::plan::grid $fine [expr {[dict get $params bits] - $fine}]]
+    set units 0
+    foreach slot [dict get $plan slots] {
+        incr units [expr {[lindex $slot 2] ne "dummy"}]
+    }
+    set dummies [expr {[llength [dict get $plan slots]] - $units}]
+    lassign [::avert::plan::centroid_error $plan] moment segment
+    return [format "array plan %d rows by %d columns, %d units, %d dummies, largest running moment %.2f half-widths at segment %d" \
+        [dict get $plan rows] [dict get $plan columns] $units $dummies $moment $segment]
 }

@@ -11,6 +11,18 @@ proc ::avert::schematic::text {cell params header} {
     switch -- $cell {
         trim8_unit {set body [unit $params]}
         trim8_res {set body [resistor $params]}
+        trim8_dummy {set body [dummy $params]}
+        trim8_array {set body [array $params]}
+        trim8_ladder {set body [ladder $params]}
+        trim8_bias {
+            package require avert::bias
+            set body [bias $params]
+        }
+        trim8_decoder {
+            package require avert::decoder
+            set body [decoder $params]
+        }
+        trim8 {set body [top $params]}
         default {error "no schematic generator for cell $cell"}
     }
     return "[preamble $header][join $body \n]\n"
@@ -179,5 +191,225 @@ proc ::avert::schematic::resistor {params} {
     lappend lines [place sky130_fd_pr/$model.sym 200 0 2 0 \
         "name=R1 L=$res_l model=$model spiceprefix=X mult=1"]
     lappend lines [label 200 -30 A 1] [label 200 30 B 1] [label 220 0 VSS 1]
+    return $lines
+}
+
+# Read the ports of a schematic text in subckt order
+proc ::avert::schematic::pins_in {text} {
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^C \{devices/(ipin|opin|iopin)\.sym\} \S+ \S+ \S+ \S+ \{name=\S+ lab=([^\s\}]+)\}} $line -> kind net]} {
+            lappend pins $kind $net
+        }
+    }
+    if {![llength $pins]} {
+        error "schematic has no port"
+    }
+    return $pins
+}
+
+# Return the ports of one cell in subckt order
+# Drawing the cell resets the label count, so the count of the drawing in
+# progress is put back afterwards.
+proc ::avert::schematic::pins_of {cell params} {
+    variable label_count
+    variable pin_cache
+    set key [list $cell $params]
+    if {![info exists pin_cache] || ![dict exists $pin_cache $key]} {
+        set saved [expr {[info exists label_count] ? $label_count : 0}]
+        set pins [pins_in [text $cell $params "ports of $cell"]]
+        set label_count $saved
+        dict set pin_cache $key $pins
+    }
+    return [dict get $pin_cache $key]
+}
+
+# Split ports into the left and right sides of a symbol
+proc ::avert::schematic::sides {pins} {
+    set left {}
+    set right {}
+    foreach {kind net} $pins {
+        if {$kind eq "ipin"} {
+            lappend left $net
+        } else {
+            lappend right $net
+        }
+    }
+    return [list $left $right]
+}
+
+# Return the .sym text of one cell
+# Inputs go on the left, outputs and supplies on the right, 20 units apart,
+# with the first pin of each side at y = 0. The pin boxes follow the subckt
+# order, which @pinlist keeps.
+proc ::avert::schematic::symbol {cell params header} {
+    variable version
+    set pins [pins_of $cell $params]
+    lassign [sides $pins] left right
+    set count [expr {max([llength $left], [llength $right], 1)}]
+    set bottom [expr {20 * $count}]
+    set lines [list "v {$version $header\n}" "G {}" \
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+        "V {}" "S {}" "E {}"]
+
+    # Draw the body
+    lappend lines "L 4 -80 -20 80 -20 {}" "L 4 -80 $bottom 80 $bottom {}" \
+        "L 4 -80 -20 -80 $bottom {}" "L 4 80 -20 80 $bottom {}"
+    lappend lines "T {@symname} -80 [expr {-50}] 0 0 0.3 0.3 {}" \
+        "T {@name} -80 [expr {$bottom + 10}] 0 0 0.2 0.2 {}"
+
+    # Draw the pins in subckt order
+    set index(left) 0
+    set index(right) 0
+    foreach {kind net} $pins {
+        set side [expr {$kind eq "ipin" ? "left" : "right"}]
+        set y [expr {20 * $index($side)}]
+        incr index($side)
+        set direction [dict get {ipin in opin out iopin inout} $kind]
+        if {$side eq "left"} {
+            lappend lines "L 7 -100 $y -80 $y {}" \
+                "B 5 -102.5 [expr {$y - 2.5}] -97.5 [expr {$y + 2.5}] {name=$net dir=$direction}" \
+                "T {$net} -75 [expr {$y - 6}] 0 0 0.15 0.15 {}"
+        } else {
+            lappend lines "L 7 80 $y 100 $y {}" \
+                "B 5 97.5 [expr {$y - 2.5}] 102.5 [expr {$y + 2.5}] {name=$net dir=$direction}" \
+                "T {$net} 75 [expr {$y - 6}] 0 1 0.15 0.15 {}"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Place one subcell with a net on every pin
+proc ::avert::schematic::instance {cell params name x y nets} {
+    set pins [pins_of $cell $params]
+    if {[llength $nets] != [llength $pins] / 2} {
+        error "instance $name of $cell takes [expr {[llength $pins] / 2}] nets, got [llength $nets]"
+    }
+    set lines [list [place $cell.sym $x $y 0 0 "name=$name"]]
+    set index(left) 0
+    set index(right) 0
+    foreach {kind pin} $pins net $nets {
+        set side [expr {$kind eq "ipin" ? "left" : "right"}]
+        set pin_y [expr {$y + 20 * $index($side)}]
+        incr index($side)
+        if {$side eq "left"} {
+            lappend lines [label [expr {$x - 100}] $pin_y $net]
+        } else {
+            lappend lines [label [expr {$x + 100}] $pin_y $net 1]
+        }
+    }
+    return $lines
+}
+
+# Draw the dummy unit
+# The unit's devices with every gate, OUT and DUMP on VSS. The nodes inside
+# the stack keep their names and float between devices that are off.
+proc ::avert::schematic::dummy {params} {
+    set lines {}
+    foreach line [lrange [unit $params] 7 end] {
+        if {[regexp {lab=(VB|VCAS|ON|ONB|OUT|DUMP)\}} $line]} {
+            regsub {lab=(VB|VCAS|ON|ONB|OUT|DUMP)\}} $line "lab=VSS\}" line
+        }
+        lappend lines $line
+    }
+    return [list {*}[ports {iopin VSS} -230] {*}$lines]
+}
+
+# Name the gate nets of one array role
+proc ::avert::schematic::role_nets {role} {
+    if {[regexp {^f(\d+)$} $role -> weight]} {
+        return [list F$weight F${weight}B FINE]
+    }
+    if {[regexp {^c(\d+)$} $role -> segment]} {
+        return [list C$segment CB$segment OUT]
+    }
+    error "unknown array role '$role'"
+}
+
+# Draw the unit array from its plan
+proc ::avert::schematic::array {params} {
+    variable label_count 0
+    package require avert::plan
+    set fine [count trim8_array $params fine]
+    set bits [count trim8_array $params bits]
+    if {$bits <= $fine} {
+        error "schematic of trim8_array: bits $bits must exceed fine $fine"
+    }
+    set plan [::avert::plan::grid $fine [expr {$bits - $fine}]]
+    set members [::avert::plan::members $plan]
+
+    # Place the ports
+    set ports {ipin VB ipin VCAS}
+    for {set weight 1} {[dict exists $members f$weight]} {set weight [expr {$weight * 2}]} {
+        lappend ports ipin F$weight ipin F${weight}B
+    }
+    for {set segment 1} {[dict exists $members c$segment]} {incr segment} {
+        lappend ports ipin C$segment ipin CB$segment
+    }
+    lappend ports opin FINE opin OUT iopin VDD iopin VSS
+    set lines [ports $ports -400]
+
+    # Place every slot where the plan puts it
+    set used [dict create]
+    foreach slot [dict get $plan slots] {
+        lassign $slot row column role
+        set x [expr {400 + 360 * $column}]
+        set y [expr {200 * $row}]
+        if {$role eq "dummy"} {
+            lappend lines {*}[instance trim8_dummy $params XD${row}_$column $x $y VSS]
+            continue
+        }
+        lassign [role_nets $role] on off drain
+        dict incr used $role
+        set name [string toupper X$role]
+        if {[string match f* $role]} {
+            append name _[dict get $used $role]
+        }
+        lappend lines {*}[instance trim8_unit $params $name $x $y \
+            [list VB VCAS $on $off $drain VDD VSS]]
+    }
+    return $lines
+}
+
+# Draw the output ladder
+# R1 sits in the middle of the row so that R1 and R2 share its gradient,
+# and a shorted dummy closes each end.
+proc ::avert::schematic::ladder {params} {
+    variable label_count 0
+    set lines [ports {iopin VDD iopin FINE iopin OUT iopin VSS} -200]
+    set order {XDL XR2_1 XR2_2 XR2_3 XR1 XR2_4 XR2_5 XR2_6 XR2_7 XDR}
+    set nets {
+        XDL {VSS VSS} XR2_1 {FINE n1} XR2_2 {n1 n2} XR2_3 {n2 n3}
+        XR1 {VDD FINE} XR2_4 {n3 n4} XR2_5 {n4 n5} XR2_6 {n5 n6}
+        XR2_7 {n6 OUT} XDR {VSS VSS}
+    }
+    set x 300
+    foreach name $order {
+        lappend lines {*}[instance trim8_res $params $name $x 0 [list {*}[dict get $nets $name] VSS]]
+        incr x 300
+    }
+    return $lines
+}
+
+# Draw the whole block
+proc ::avert::schematic::top {params} {
+    variable label_count 0
+    set inputs {}
+    set bits [count trim8 $params bits]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend inputs ipin D$bit
+    }
+    set lines [ports [list {*}$inputs opin OUT iopin VDD iopin VSS] -400]
+
+    # Wire each subcell's pins to the nets of the same name
+    set x 400
+    foreach {cell name} {trim8_decoder xdec trim8_array xarr trim8_ladder xlad trim8_bias xbias} {
+        set nets {}
+        foreach {kind net} [pins_of $cell $params] {
+            lappend nets $net
+        }
+        lappend lines {*}[instance $cell $params $name $x 0 $nets]
+        incr x 500
+    }
     return $lines
 }

@@ -1,0 +1,126 @@
+trim8 schematic
+===============
+
+trim8 is drawn as a hierarchy of xschem schematics that ``avert emit``
+writes from cfg/trim8.tcl. Every transistor and resistor is a kit device,
+and the decoder places sky130_fd_sc_hd cells as instances of the kit's own
+symbols. You emit and netlist the views with::
+
+    make emit
+    make netlist
+
+The netlist of a cell holds every subcell under it, so
+build/netlist/trim8.spice is the whole block.
+
+Cells
+-----
+
+=============  ====================================================  ===================================
+Cell           Contents                                              Ports
+=============  ====================================================  ===================================
+trim8_unit     source stack, cascode, two steering switches          VB VCAS ON ONB OUT DUMP VSS
+trim8_dummy    the unit's devices with every gate, OUT and DUMP on   VSS
+               VSS
+trim8_res      one res_xhigh_po unit resistor                        A B VSS
+trim8_array    38 units and 34 dummies in the array plan             VB VCAS F1 F1B F2 F2B F4 F4B
+                                                                     C1 CB1 ... C31 CB31 FINE OUT VDD VSS
+trim8_ladder   R1, R2 as seven units, a dummy at each end            VDD FINE OUT VSS
+trim8_bias     reference resistor, replica mirror, V_CAS tap, VB     VB VCAS VDD VSS
+               capacitor (doc/bias.rst)
+trim8_decoder  5-to-31 thermometer decoder and fine-bit drivers      D0 ... D7 F1 ... F4B C1 ... CB31
+               (doc/decoder.rst)                                     VDD VSS
+trim8          the four blocks above                                 D0 ... D7 OUT VDD VSS
+=============  ====================================================  ===================================
+
+The top cell joins the subcells by net name. Its inner nets are VB, VCAS,
+FINE and the decoder lines F1 to F4B and C1 to CB31. A probe in a bench
+can name the top-level nets (xdut.vb, xdut.vcas, xdut.fine), which keep
+their names after extraction.
+
+======  =========  ============================================
+Port    Direction  Description
+======  =========  ============================================
+D0-D7   input      code, D7 is the MSB, 1.8 V CMOS levels
+OUT     output     DAC output, falls as the code rises
+VDD     supply     1.8 V
+VSS     supply     ground and substrate
+======  =========  ============================================
+
+Kit devices
+-----------
+
+The counts below are from build/netlist/trim8.spice.
+
+==========================  =====  ========================================
+Part                        Count  Devices
+==========================  =====  ========================================
+active units                38     228 nfet_01v8
+dummy units                 34     204 nfet_01v8
+ladder                      10     10 res_xhigh_po_0p69 (two shorted dummies)
+bias                        13     7 res_xhigh_po_0p35, 6 nfet_01v8
+decoder                     68     240 transistors in sky130_fd_sc_hd cells
+total                              695 kit devices
+==========================  =====  ========================================
+
+Array plan
+----------
+
+The active units fill four columns of ten rows. A ring of dummies
+surrounds them, so the array is 6 slots wide and 12 high. The plan places
+the 4-unit bit on the four centre slots, the 2-unit bit as a pair mirrored
+through the centre and the 1-unit bit beside the 4-unit bit. Its mirror
+image and the mirror image of the last segment are dummies. The coarse
+segments take the remaining pairs of mirrored slots from the centre out,
+and consecutive segments take the two slots of one pair, so every even
+count of segments is centred exactly. Row 0 is at the top.
+
+=====  =====  =====  =====  =====  =====
+d      d      d      d      d      d
+d      c29    c21    c23    c31    d
+d      c25    c5     c7     c27    d
+d      c17    c1     c3     c19    d
+d      c13    f2     f1     c15    d
+d      c9     f4     f4     c11    d
+d      c12    f4     f4     c10    d
+d      c16    d      f2     c14    d
+d      c20    c4     c2     c18    d
+d      c28    c8     c6     c26    d
+d      d      c24    c22    c30    d
+d      d      d      d      d      d
+=====  =====  =====  =====  =====  =====
+
+Here d is a dummy, f1, f2 and f4 are the fine bits and c1 to c31 the
+coarse segments in switching order. ``avert emit`` prints the largest
+running first moment of the segments as they switch on, which a linear
+gradient turns into INL. It is 1.17 half-widths at segment 29, which is
+the offset of that one segment from the centre.
+
+The array's instance names follow the plan: XC1 to XC31 for the segments,
+XF1_1, XF2_1, XF2_2 and XF4_1 to XF4_4 for the fine bits, and XDrow_column
+for the dummies.
+
+Ladder
+------
+
+R1 sits in the middle of a row of nine unit resistors, with three units of
+R2 on one side and four on the other, so that R1 and R2 share the row's
+gradient. A dummy with both ends on VSS closes each end.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+XDL     XR2_1  XR2_2  XR2_3  XR1    XR2_4  XR2_5  XR2_6  XR2_7  XDR
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+R2 runs from FINE through XR2_1 to XR2_7 to OUT, and R1 from VDD to FINE.
+
+Symbol
+------
+
+xschem/trim8/trim8.sym is the symbol view of the block. Inputs D0 to D7
+are on the left and OUT, VDD and VSS on the right. To use it, add
+xschem/trim8 to XSCHEM_LIBRARY_PATH in your xschemrc and place trim8.sym
+beside the kit's symbols. The netlister then descends into trim8.sch and
+its subcells. tests/schematic.test places it with a MIM capacitor in a
+user's schematic (tests/cases/symbol/user.sch) and checks the netlist.
+
+Every cell has a symbol of the same form, because xschem netlists a
+hierarchy through the symbols of its subcells.
