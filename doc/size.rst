@@ -140,9 +140,14 @@ on a replica's VB line behind ``-cvb`` gives the part that the shared line
 adds to each unit. The units add in power, the line adds coherently over all
 units that are on, and R1 + R2 adds its thermal noise. Each term passes the
 output pole of R1 + R2 with the load and 0.1 pF of wiring, and is integrated
-from 1 Hz to 1 MHz. The bias block is not designed yet, so the line is a
-replica unit fed by a noiseless current, and the noise of the bias mirror and
-of R_B is not in the estimate.
+from 1 Hz to 1 MHz. The line in this estimate is a replica unit fed by a
+noiseless current, so the noise of the bias mirror and of R_B is not in it.
+
+Last, size sizes the bias block for the chosen unit. It takes VB from an
+operating point of the replica at tt, sets R_B so that I_REF/M gives the
+span at tt, places the V_CAS tap as near 0.8 V as the segment count allows,
+and sizes the VB capacitor to ``-cvb``. The bias guide (doc/bias.rst) gives
+the steps and the checks that stop the command.
 
 trim8
 -----
@@ -253,7 +258,10 @@ decks of 500 pairs at each corner) used 398 s of ngspice CPU time, the
 largest 0.78 GB. Each behavioural Monte Carlo run of 50000 DACs took 12.9 s
 (timed alone, ``avert::yield::draws 3 5 0.0091 50000 5 0.5 1.0``). The trim11
 run took 326 s of wall time with 4 workers, and its Monte Carlo of 262 units
-took 14.1 s for 10000 DACs, so about 70 s for 50000.
+took 14.1 s for 10000 DACs, so about 70 s for 50000. The bias step, which
+came later, adds about 1.5 s (one replica operating point, a capacitor probe
+and the check at four corners). With it, ``make size JOBS=3`` took 354 s of
+wall time and 11.8 min of CPU time on a machine that other runs were sharing.
 
 CI runs the tests (1.5 min of CPU time for ``make test``), ``make data``
 (3.6 min) and ``make size-check`` (7.8 min, as ``make size`` above), about
