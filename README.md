@@ -1,15 +1,15 @@
 # avert-dnl
 
-avert-dnl sizes, draws and checks fine-coarse current-steering trim DACs on the SKY130 open PDK. Its tool, `avert`, is a Tcl program that runs under tclsh and drives ngspice, xschem and Magic. The first block is trim8, an 8-bit trim DAC at 1.8 V built from one unit current cell (source, cascode and two steering switches) and a ladder of unit res_xhigh_po resistors.
+avert-dnl sizes, draws and checks fine-coarse current-steering trim DACs on the SKY130 open PDK. Its tool, `avert`, is a Tcl program that runs under tclsh and drives ngspice, xschem and Magic. The first block is trim8, an 8-bit trim DAC at 1.8 V built from 38 unit current cells (source, cascode and two steering switches) in a ring of dummies, a ladder of unit res_xhigh_po resistors, a bias block and a thermometer decoder of sky130_fd_sc_hd cells (doc/schematic.rst).
 
 ## Commands
 
 | Command | What it does | State |
 |---|---|---|
 | `avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under data/sky130/ (doc/characterise.rst) | built |
-| `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo and writes the configuration (doc/size.rst) | built |
-| `avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematics and Magic Tcl layouts of trim8_unit and trim8_res | built |
-| `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off | built |
+| `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst) and writes the configuration (doc/size.rst) | built |
+| `avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit and trim8_res | schematics built, other layouts open |
+| `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off, with the unit, bias and linearity benches (doc/linearity.rst) | built |
 
 `make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
 
