@@ -26,8 +26,10 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - Every Monte Carlo row of the locked limits names all four corners.
        Span and supply are plain corner rows.
      - ``signoff run signoff/trim8.toml``, rows monotonic, dnl, inl,
-       carry_sigma and carry_agreement. Not built yet: the linearity bench
-       and the trim8 top cell (pending rows trim8:spec:*).
+       carry_sigma and carry_agreement, judged on the schematic at tt, ss,
+       ff and ss_hot with 40 samples each by the linearity bench
+       (doc/linearity.rst). Not built yet: the trim8 layout, so the rows
+       themselves stay open in signoff/pending.
    * - R2
      - The kit's width factor on nfet_01v8 threshold mismatch makes narrow
        units match worse than their area says. A fit without a width term,
@@ -54,8 +56,11 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - serious
      - The linearity bench reaches each code by continuation, and a run
        may use 10 s of CPU on the extracted netlist.
-     - Not built yet: the timed ``signoff sim signoff/trim8.toml
-       linearity`` run, recorded with the bench.
+     - Timed on the schematic (doc/linearity.rst, Cost): a nominal run
+       takes 7.9 s to 9.1 s of ngspice CPU, but sample runs that need gmin
+       stepping at a code step take 9 s to 49 s on average by corner, so
+       the 164 runs cost about 62 CPU minutes against 27 planned. Not
+       built yet: the run on the extracted netlist.
    * - R4
      - Faults that name a 40-sample row re-simulate it, about 80 CPU
        minutes for three faults, on top of rebuilding the layout.
@@ -108,8 +113,10 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - The claim was dropped. The linearity bench prints the hand span
        255 I_U R1 from its own operating point, and a project test holds
        the span spread across corners to 6 %.
-     - Not built yet: the linearity bench comparison and the span tracking
-       test.
+     - The linearity bench prints hand_span_v, 255 I_U R1 with I_U from
+       VB and a lone R_B segment and R1 from a lone unit resistor in the
+       same run, and tests/linearity.test holds the span to it and the
+       span spread over the four corners to 6 % (doc/linearity.rst).
    * - R9
      - A test of the thesis example that compares two-decimal text, or uses
        a tolerance below 0.01 uV, fails on correct code.
@@ -157,7 +164,8 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
        carry_agree_lsb would cover 30 carries.
      - minor
      - Codes 8k+7 for k = 0 to 30 and code 255, 67 codes in all.
-     - Not built yet: the linearity bench test with a missing code.
+     - The linearity bench visits codes 0, 1, 2, 4, 8k, 8k+7 for k = 0 to
+       30 and 255, and tests/linearity.test fails a table without code 7.
    * - R14
      - The yield table quoted 0.97 for DNL at sigma_u 1.2 % and sigma_R
        0.88 %, where two programs give 0.981 and 0.980, so a test with a

@@ -93,7 +93,23 @@ Here d is a dummy, f1, f2 and f4 are the fine bits and c1 to c31 the
 coarse segments in switching order. ``avert emit`` prints the largest
 running first moment of the segments as they switch on, which a linear
 gradient turns into INL. It is 1.17 half-widths at segment 29, which is
-the offset of that one segment from the centre.
+the offset of that one segment from the centre. It also prints the INL
+that a gradient of the unit current would cause, from the behavioural loop
+of the linearity bench. A linear gradient changes the current by 1 % from
+one edge of the active units to the other, and the quadratic one by 1 %
+from the centre to a corner.
+
+==========================  ==========
+Gradient                    INL (LSB)
+==========================  ==========
+linear, across the columns  0.059
+linear, along the rows      0.036
+quadratic                   0.159
+==========================  ==========
+
+The quadratic gradient costs most, because the plan fills the array from
+the centre out, so the lower segments all sit where the current is lowest.
+tests/plan.test holds the column figure to a hand calculation (0.05916 LSB).
 
 The array's instance names follow the plan: XC1 to XC31 for the segments,
 XF1_1, XF2_1, XF2_2 and XF4_1 to XF4_4 for the fine bits, and XDrow_column

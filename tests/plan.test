@@ -120,8 +120,8 @@ test plan-3.2 {the running moment keeps the larger of unequal values in both ord
     set rising {rows 4 columns 6 slots {{1 2 c1} {1 1 c2}}}
     set falling {rows 4 columns 6 slots {{1 1 c1} {2 4 c2}}}
     set result {}
-    foreach plan [list $rising $falling] {
-        lassign [::avert::plan::centroid_error $plan] moment segment
+    foreach case [list $rising $falling] {
+        lassign [::avert::plan::centroid_error $case] moment segment
         lappend result [format %.5f $moment] $segment
     }
     set result
@@ -138,5 +138,27 @@ test plan-4.2 {a garbled coarse count fails} -body {
 test plan-4.3 {a coarse count of zero fails} -body {
     ::avert::plan::grid 3 0
 } -returnCodes error -result {array plan: coarse must be a whole number of at least 1, got '0'}
+
+test plan-5.1 {a linear gradient across the columns gives the hand INL} -body {
+    progress "gradient INL against a hand calculation"
+    # The 4-unit and 2-unit bits and every pair of segments are centred, so
+    # only f1 (x 0.25) and the last odd segment stay off centre. Code 255 then
+    # carries 0.005 (0.25 + 8 x 0.75) = 0.03125 LSB more, so the end-point LSB
+    # is 1 + 0.03125/255. At code 238 segment 29 (x -0.75) is the odd one and
+    # f1 is off, so INL = -0.005 x 8 x 0.75 - 238 x 0.03125/255 = -0.059167,
+    # less the 0.0000073 that the longer LSB takes back.
+    format %.5f [::avert::plan::gradient_inl $plan x]
+} -result 0.05916
+
+test plan-5.2 {the other gradients stay under a tenth and a fifth of an LSB} -body {
+    set y [::avert::plan::gradient_inl $plan y]
+    set quadratic [::avert::plan::gradient_inl $plan quadratic]
+    progress [format "gradient INL y %.4f LSB, quadratic %.4f LSB" $y $quadratic]
+    list [expr {$y > 0 && $y < 0.1}] [expr {$quadratic > 0 && $quadratic < 0.2}]
+} -result {1 1}
+
+test plan-5.3 {an unknown gradient direction fails} -body {
+    ::avert::plan::gradient_inl $plan z
+} -returnCodes error -result {gradient direction 'z' is not x, y or quadratic}
 
 cleanupTests

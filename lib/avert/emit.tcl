@@ -46,6 +46,10 @@ proc ::avert::emit::plan_line {params} {
     }
     set dummies [expr {[llength [dict get $plan slots]] - $units}]
     lassign [::avert::plan::centroid_error $plan] moment segment
-    return [format "array plan %d rows by %d columns, %d units, %d dummies, largest running moment %.2f half-widths at segment %d" \
-        [dict get $plan rows] [dict get $plan columns] $units $dummies $moment $segment]
+    set inl {}
+    foreach direction {x y quadratic} {
+        lappend inl [format %.3f [::avert::plan::gradient_inl $plan $direction]]
+    }
+    return [format "array plan %d rows by %d columns, %d units, %d dummies, largest running moment %.2f half-widths at segment %d, INL of a 1 %% gradient %s LSB (columns), %s LSB (rows), %s LSB (quadratic)" \
+        [dict get $plan rows] [dict get $plan columns] $units $dummies $moment $segment {*}$inl]
 }

@@ -161,3 +161,43 @@ proc ::avert::plan::centroid_error {plan} {
     }
     return $worst
 }
+
+# INL of a gradient across the active units
+# direction is x, y or quadratic. A linear gradient changes the unit current
+# by 1 % from one edge of the active units to the other, and the quadratic
+# one by 1 % from the centre to a corner. Returns the largest |INL| in LSB
+# against the end-point line.
+proc ::avert::plan::gradient_inl {plan direction} {
+    package require avert::linearity
+    set rows [expr {[dict get $plan rows] - 2}]
+    set columns [expr {[dict get $plan columns] - 2}]
+
+    # Sum the unit currents of each role
+    set currents [dict create]
+    foreach slot [dict get $plan slots] {
+        lassign $slot row column role
+        if {$role eq "dummy"} {
+            continue
+        }
+        lassign [position [list [expr {$row - 1}] [expr {$column - 1}]] $rows $columns] x y
+        switch -- $direction {
+            x {set current [expr {1 + 0.005 * $x}]}
+            y {set current [expr {1 + 0.005 * $y}]}
+            quadratic {set current [expr {1 + 0.01 * ($x * $x + $y * $y) / 2}]}
+            default {error "gradient direction '$direction' is not x, y or quadratic"}
+        }
+        if {![dict exists $currents $role]} {
+            dict set currents $role 0.0
+        }
+        dict set currents $role [expr {[dict get $currents $role] + $current}]
+    }
+
+    # Weigh a coarse unit by R1 + R2, eight fine steps
+    set fine [lmap role {f1 f2 f4} {dict get $currents $role}]
+    set coarse {}
+    for {set segment 1} {$segment <= 31} {incr segment} {
+        lappend coarse [expr {8 * [dict get $currents c$segment]}]
+    }
+    set outputs [::avert::linearity::transfer 0.0 $fine $coarse]
+    return [dict get [::avert::linearity::measures $outputs] inl_lsb]
+}
