@@ -113,6 +113,11 @@ test linearity-2.5 {a corner that the configuration lacks fails} -body {
     list $code [regexp {no carry_sigma_lsb at corner 'nokit'} $output]
 } -result {1 1}
 
+test linearity-2.7 {a configuration without the bias keys fails} -body {
+    lassign [bench -read [file join $cases good] -corner tt -config [file join $root tests cases config hand.tcl]] code output
+    list $code [regexp {has no span, bias_m, rb_w, rb_l, rb_top, rb_cas, carry_sigma_lsb} $output] [regexp {dnl_lsb =} $output]
+} -result {1 1 0}
+
 test linearity-2.6 {a run outside signoff without its variables fails} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {

@@ -151,19 +151,25 @@ proc ::avert::bias::reference_lines {cell mult} {
     return $lines
 }
 
+# Nodes of the R_B string from VDD through the V_CAS tap to VB
+proc ::avert::bias::string_nodes {top cas supply tap gate} {
+    set nodes [list $supply]
+    for {set index 1} {$index < $top} {incr index} {
+        lappend nodes t$index
+    }
+    lappend nodes $tap
+    for {set index 1} {$index < $cas} {incr index} {
+        lappend nodes c$index
+    }
+    lappend nodes $gate
+    return $nodes
+}
+
 # R_B string from VDD through the V_CAS tap to VB
 proc ::avert::bias::string_lines {design} {
     dict with design {}
     set model [resistor_model $rb_w]
-    set nodes [list vdd]
-    for {set index 1} {$index < $rb_top} {incr index} {
-        lappend nodes t$index
-    }
-    lappend nodes vcas
-    for {set index 1} {$index < $rb_cas} {incr index} {
-        lappend nodes c$index
-    }
-    lappend nodes vb
+    set nodes [string_nodes $rb_top $rb_cas vdd vcas vb]
     set lines {}
     for {set index 0} {$index < [llength $nodes] - 1} {incr index} {
         lappend lines "Xrb[expr {$index + 1}] [lindex $nodes $index] [lindex $nodes $index+1] 0 $model L=$rb_l m=1"
@@ -417,15 +423,7 @@ proc ::avert::schematic::bias {params} {
 
     # Stack R_B from VDD through the V_CAS tap down to VB
     # Each segment is turned over like trim8_res, so the netlist reads top to bottom.
-    set nodes [list VDD]
-    for {set index 1} {$index < $rb_top} {incr index} {
-        lappend nodes t$index
-    }
-    lappend nodes VCAS
-    for {set index 1} {$index < $rb_cas} {incr index} {
-        lappend nodes c$index
-    }
-    lappend nodes VB
+    set nodes [::avert::bias::string_nodes $rb_top $rb_cas VDD VCAS VB]
     for {set index 1} {$index < [llength $nodes]} {incr index} {
         set y [expr {($index - 1) * 100}]
         lappend lines [place sky130_fd_pr/$model.sym 200 $y 2 0 \

@@ -1,6 +1,7 @@
 # trim8 linearity bench
 package provide avert::linearity 0.1
 package require avert::ngspice
+package require avert::config
 
 namespace eval ::avert::linearity {
     # Keys the bench reads from the configuration
@@ -53,26 +54,7 @@ proc ::avert::linearity::codes {} {
 proc ::avert::linearity::settings {path corner} {
     variable keys
     variable widths
-    if {[catch {open $path r} channel]} {
-        error "configuration $path can't be read: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
-    # Collect 'key value' lines
-    set values [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line] || [llength $line] != 2} {
-            error "$path:$number: expected 'key value', got '$line'"
-        }
-        dict set values {*}$line
-    }
+    set values [::avert::config::read $path]
 
     # Check the bench's keys
     set missing {}
