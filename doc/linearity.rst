@@ -126,13 +126,15 @@ runs cost about 62 CPU minutes against the 27 that the CI budget planned.
 =============================  ===========
 CI step                        CPU minutes
 =============================  ===========
-unit tests, data, size, emit   15
+unit tests, data, size, emit   15 (est.)
 linearity, 164 runs            62
 unit and bias benches          1
 total so far                   78
 =============================  ===========
 
-On a 2-core machine that is about 40 minutes of wall time, estimated from
+The first step is the 13 CPU minutes measured for the sizing guide plus
+about 2 for the decoder, bias and linearity tests, an estimate from their
+run times. On a 2-core machine that is about 40 minutes of wall time, estimated from
 these CPU times and not run there, before the layout, the settling and noise
 benches and the faults are added. The plan's 60 minutes will not hold once
 they are, unless the sample runs get cheaper.

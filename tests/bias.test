@@ -351,7 +351,7 @@ foreach {number about key value message} {
     5.2 {a garbled segment count} rb_top seven {schematic of trim8_bias: rb_top must be a whole number of at least 1, got 'seven'}
     5.3 {a garbled segment length} rb_l 112.8x {schematic of trim8_bias: rb_l must be a positive length in um, got '112.8x'}
     5.4 {a resistor width the kit lacks} rb_w 0.5 {schematic of trim8_bias: rb_w 0.5 is not a res_xhigh_po width of the kit (0.35, 0.69, 1.41, 2.85, 5.73 um)}
-    5.5 {a negative capacitor count} cvb_m -1 {schematic of trim8_bias: cvb_m must be a whole number of 0 or more, got '-1'}
+    5.5 {a negative capacitor count} cvb_m -1 {schematic of trim8_bias: cvb_m must be a whole number of at least 0, got '-1'}
     5.6 {a missing mirror ratio} bias_m {} {schematic of trim8_bias needs parameter bias_m}
 } {
     test bias-$number "the schematic refuses $about" -body {

@@ -382,18 +382,6 @@ proc ::avert::bias::device {name x y width length mult drain gate source body} {
     return $lines
 }
 
-# Look up one count that may be zero
-proc ::avert::bias::tally {params key} {
-    if {![dict exists $params $key]} {
-        error "schematic of trim8_bias needs parameter $key"
-    }
-    set value [dict get $params $key]
-    if {![string is integer -strict $value] || $value < 0} {
-        error "schematic of trim8_bias: $key must be a whole number of 0 or more, got '$value'"
-    }
-    return [expr {int($value)}]
-}
-
 # Draw the bias
 proc ::avert::schematic::bias {params} {
     variable label_count 0
@@ -403,7 +391,7 @@ proc ::avert::schematic::bias {params} {
     foreach key {src_stack bias_m rb_top rb_cas} {
         set $key [count trim8_bias $params $key]
     }
-    set cvb_m [::avert::bias::tally $params cvb_m]
+    set cvb_m [count trim8_bias $params cvb_m 0]
     set part_l [regsub {\.?0+$} [format %.3f [expr {$src_l / $src_stack}]] ""]
 
     # Pick the kit symbol for the resistor width

@@ -60,13 +60,13 @@ proc ::avert::schematic::length {cell params key} {
 }
 
 # Look up one whole count
-proc ::avert::schematic::count {cell params key} {
+proc ::avert::schematic::count {cell params key {least 1}} {
     if {![dict exists $params $key]} {
         error "schematic of $cell needs parameter $key"
     }
     set value [dict get $params $key]
-    if {![string is integer -strict $value] || $value < 1} {
-        error "schematic of $cell: $key must be a whole number of at least 1, got '$value'"
+    if {![string is integer -strict $value] || $value < $least} {
+        error "schematic of $cell: $key must be a whole number of at least $least, got '$value'"
     }
     return [expr {int($value)}]
 }
