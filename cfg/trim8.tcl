@@ -32,7 +32,6 @@ cvb_m 8
 sigma_u {tt 0.01085 ss 0.01065 ff 0.01103 ss_hot 0.00947}
 sigma_r {tt 0.00913 ss 0.00913 ff 0.00913 ss_hot 0.00913}
 carry_sigma_lsb {tt 0.10928 ss 0.10788 ff 0.11055 ss_hot 0.09976}
-carry_sigma_v {tt 2.5714e-04 ss 2.9189e-04 ff 2.2112e-04 ss_hot 2.6990e-04}
 noise_unit_uv 177.8
 noise_bias_uv 196.1
 noise_res_uv 58.4

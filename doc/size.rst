@@ -194,22 +194,21 @@ Note that the least gate area is not the least cell area. The stack of three
 lies in a trim8_unit cell of 201.29 µm², against 106.66 µm² for the 2.2/20
 source (doc/unit_rout.rst).
 
-======  =================  ====================  ==========================
+======  =================  ====================  =====================
 Corner  sigma_u fit /      sigma_R fit /         predicted carry sigma
         confirmed          confirmed
-======  =================  ====================  ==========================
-tt      1.066 % / 1.085 %  0.909 % / 0.913 %     0.1093 LSB, 0.2571 mV
-ss      1.042 % / 1.065 %  0.909 % / 0.913 %     0.1079 LSB, 0.2919 mV
-ff      1.087 % / 1.103 %  0.909 % / 0.913 %     0.1106 LSB, 0.2211 mV
-ss_hot  0.925 % / 0.947 %  0.910 % / 0.913 %     0.0998 LSB, 0.2699 mV
-======  =================  ====================  ==========================
+======  =================  ====================  =====================
+tt      1.066 % / 1.085 %  0.909 % / 0.913 %     0.1093 LSB
+ss      1.042 % / 1.065 %  0.909 % / 0.913 %     0.1079 LSB
+ff      1.087 % / 1.103 %  0.909 % / 0.913 %     0.1106 LSB
+ss_hot  0.925 % / 0.947 %  0.910 % / 0.913 %     0.0998 LSB
+======  =================  ====================  =====================
 
 The fit lies 1.4 % to 2.3 % below the 1000-pair confirmation at every
 corner. That is about one standard error of a sigma from 1000 pairs
-(2.2 %), and the confirmed values are the ones recorded. The volts are the
-LSB times I_U R1 of each corner, where R1 follows the resistor corner. The
-bias block will make I_U track 1/R, so the span and the LSB in volts stay
-near 0.6 V and 2.353 mV.
+(2.2 %), and the confirmed values are the ones recorded. The carry sigma is
+recorded in LSB only. The bias block makes I_U track 1/R (doc/bias.rst), so
+the span and the LSB stay near 0.6 V and 2.353 mV at every corner.
 
 The noise estimate at tt and full scale is 178 µV from the units
 (0.73 x 2qI a unit at 100 kHz), 196 µV from the VB line behind 10 pF and

@@ -30,7 +30,6 @@ namespace eval ::avert::config {
         sigma_u   {corners 0 1}
         sigma_r   {corners 0 1}
         carry_sigma_lsb {corners 0 10}
-        carry_sigma_v   {corners 0 1}
         noise_unit_uv {real 0 1e6}
         noise_bias_uv {real 0 1e6}
         noise_res_uv  {real 0 1e6}

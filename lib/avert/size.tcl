@@ -320,20 +320,16 @@ proc ::avert::size::run {job} {
 
     # Predicted carry sigma from the confirmed sigmas
     set carry [dict create]
-    set carry_v [dict create]
     say "corner  sigma_u fit / confirmed   sigma_R fit / confirmed   carry sigma"
     foreach corner $corners {
         set u [dict get $sigma_u $corner]
         set r [dict get $sigma_r $corner]
         set step [carry_sigma $fine $u $r]
         dict set carry $corner [format %.5f $step]
-        set corner_lsb [expr {$iunit * [dict get $resistor value $corner]}]
-        dict set carry_v $corner [format %.4e [expr {$step * $corner_lsb}]]
-        say [format "%-7s %.3f %% / %.3f %% (%+.1f %%)   %.3f %% / %.3f %%   %.4f LSB, %.4f mV" $corner \
+        say [format "%-7s %.3f %% / %.3f %% (%+.1f %%)   %.3f %% / %.3f %%   %.4f LSB" $corner \
                  [expr {100 * [dict get $source sigma $corner]}] [expr {100 * $u}] \
                  [expr {100 * ($u / [dict get $source sigma $corner] - 1)}] \
-                 [expr {100 * [dict get $resistor sigma $corner]}] [expr {100 * $r}] \
-                 $step [expr {1e3 * $step * $corner_lsb}]]
+                 [expr {100 * [dict get $resistor sigma $corner]}] [expr {100 * $r}] $step]
     }
 
     # Bias of the array
@@ -348,7 +344,7 @@ proc ::avert::size::run {job} {
     set values [dict merge $unit_cell [dict create \
         src_w [dict get $source w] src_l [dict get $source l] src_stack [dict get $source stack] \
         res_w [dict get $resistor w] res_l [dict get $resistor l]]]
-    set text [config_text $job $best $values $sigma_u $sigma_r $carry $carry_v $noise $nominal $bias]
+    set text [config_text $job $best $values $sigma_u $sigma_r $carry $noise $nominal $bias]
     ::avert::config::parse $text [dict get $job out]
     set written [::avert::files::write_all [list [dict get $job out] $text]]
     say "done in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall,\
@@ -921,7 +917,7 @@ proc ::avert::size::noise {job source resistor corner} {
 }
 
 # Configuration text: the drawn values, then the recorded figures
-proc ::avert::size::config_text {job best values sigma_u sigma_r carry carry_v noise nominal bias} {
+proc ::avert::size::config_text {job best values sigma_u sigma_r carry noise nominal bias} {
     set source [dict get $best source]
     set resistor [dict get $best resistor]
     set lines [list "# written by [dict get $job command]"]
@@ -945,7 +941,7 @@ yield rule [percent [dict get $best by_yield]]; units and resistors [format %.1f
             r1 [format %.1f $r1] v_cas [dict get $values v_cas] \
             {*}[::avert::bias::values $bias] \
             sigma_u [list {*}$sigma_u] sigma_r [list {*}$sigma_r] \
-            carry_sigma_lsb [list {*}$carry] carry_sigma_v [list {*}$carry_v] \
+            carry_sigma_lsb [list {*}$carry] \
             noise_unit_uv [format %.1f [dict get $noise unit]] noise_bias_uv [format %.1f [dict get $noise bias]] \
             noise_res_uv [format %.1f [dict get $noise resistor]] noise_uv [format %.1f [dict get $noise total]]] {
         lappend lines [list $key $value]
