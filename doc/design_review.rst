@@ -3,7 +3,9 @@ Design review
 
 The plan of avert-dnl was reviewed before the first cell was drawn, and the
 work on characterise, size, the trim8 schematic and the noise benches was
-reviewed again before it was handed out (rows R10 to R14). This table
+reviewed again before it was handed out (rows R10 to R14), as was the
+work on the linearity bench repair, the new-user repair and the sub-cell
+layouts (rows R15 to R23). This table
 holds the project's answer to each finding: the case that fails, how serious it
 is, the fix in the design or the reason for none, and the test or sign-off run
 that covers it. A covering part that is not built yet is named as such, and its
@@ -175,3 +177,84 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
        from both draw counts.
      - size-3.2 takes its tolerance as three standard errors of both the
        10^5 tool draws and the 2 x 10^5 reference draws.
+   * - R15
+     - The linearity runs cost 30.3 CPU minutes with 29 runs refused, and a
+       whole-run transient fallback costs 85 to 100 s a run, so a few
+       fallbacks break the 60-minute CI on 2 cores.
+     - serious
+     - The sweep switches each unit's new side on before its old side off,
+       with OUT, FINE and the decoder lines held between plateaus. A plateau
+       that the sweep refuses is solved alone by a 50 us transient from the
+       last accepted plateau, and the sweep goes on from there. The bench
+       prints its CPU and fallback count.
+     - All 164 runs of ``signoff sim signoff/trim8.toml linearity --corner
+       tt,ss,ff,ss_hot --schematic --samples 40`` finished by the sweep, at
+       a mean of 9.0 s to 11.5 s of CPU a corner and 14.6 s at most
+       (doc/linearity.rst). linearity-3.10 forces a refusal on ff sample 4
+       and holds the fallback to the bench's sweep and to a whole-run
+       transient within 1 uV. The 2-core CI time is in doc/linearity.rst.
+   * - R16
+     - Under a layout fault only nets labelled in the top cell keep their
+       names, so a bench that probes an unlabelled net is voided instead of
+       failing its row.
+     - serious
+     - The bench takes the nets it probes from the labels of the trim8
+       schematic and ends a run that lacks one with a message naming it.
+       The top cell labels VB, VCAS, FINE and every decoder line.
+     - linearity-3.1 (C5 renamed in the netlist), linearity-2.13 and
+       linearity-2.19 to 2.20. Not built yet: the top layout and the
+       opened-drain fault caught by the DNL item.
+   * - R17
+     - A doubled unit width does not fit a folded slot, so a patch that
+       widens it in place shorts the next row, and the fault turns into an
+       error once the top layout exists.
+     - serious
+     - The fault joins a spare slot's source fingers in parallel with the
+       segment's and gives the segment twice the width in the schematic.
+     - Not built yet: the array layout and the fault.
+   * - R18
+     - Ten cells of the unit's outline cannot match the bias schematic's
+       devices of mult 10, and drawn that way the bias takes about
+       4500 um^2 against its 3600 um^2 share.
+     - minor
+     - The reference is drawn as a compact mirror of the schematic's
+       devices, and the VB capacitor may use the MIM capacitor.
+     - Not built yet: the bias layout and its LVS.
+   * - R19
+     - The new-user repair and the bench repair would both rewrite the
+       linearity bench and its guide, and the later layouts need the shared
+       layout package of the array work.
+     - minor
+     - The new-user repair leaves the bench alone, and the ladder, bias
+       and decoder layouts follow the array layout.
+     - The order of the issues. The bench repair is done.
+   * - R20
+     - ``make data`` writes three command lines into one folder, so a
+       refusal of any folder that holds other tables stops its second
+       command.
+     - minor
+     - The refusal compares only the tables that the run would overwrite.
+     - Not built yet: the new-user repair.
+   * - R21
+     - A plateau check of the supply current against the 8 uA row would
+       void a run instead of measuring it, so a supply fault would be an
+       error and not a catch.
+     - minor
+     - The plateau check keeps only physical bounds: current drawn from
+       VDD, above 0 and below 1 mA.
+     - linearity-2.6 (-1.8 mA), linearity-2.8 (0.9999 mA and 1 pA pass)
+       and linearity-2.9 (1.0001 mA and 0 fail).
+   * - R22
+     - A cold operating point on an ff sample whose sweep was refused meets
+       the same singular-matrix warnings that the bench refuses.
+     - minor
+     - The cold-point test uses an ff sample whose sweep finishes.
+     - linearity-3.7: codes 0, 127 and 255 of ff sample 3 equal cold
+       operating points under signoff's start-up lines within 1 uV, and
+       the cold points pass the plateau checks.
+   * - R23
+     - The dummy's stack keeps its inner nodes, so all 204 dummy devices are
+       compared and simulated, with 136 floating nodes.
+     - minor
+     - Every terminal of a dummy, inner nodes included, is tied to VSS.
+     - Not built yet: the dummy change of the array layout work.

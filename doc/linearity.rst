@@ -5,9 +5,9 @@ The linearity bench holds trim8 to the rows monotonic, dnl, inl,
 dnl_systematic, supply, span, carry_sigma and carry_agreement. It is a
 ``command`` bench of signoff (benches/linearity.tcl, with the package
 lib/avert/linearity.tcl). signoff runs it once for each corner and
-mismatch sample, and each run writes one ngspice deck in its own folder
-around the netlist and model header that signoff hands over, runs one
-ngspice process and prints its figures.
+mismatch sample. Each run writes its ngspice decks into folders of its own
+under the run folder, around the netlist and model header that signoff
+hands over, and prints its figures.
 
 You run it for one corner with::
 
@@ -19,26 +19,87 @@ netlist, in the items ROW/schematic.
 Method
 ------
 
-The deck drives D0 to D7 from behavioural sources that follow one swept
-voltage, so a single DC sweep visits 67 codes: 0, 1, 2, 4, 8k for k = 1 to
-31, 8k + 7 for k = 0 to 30, and 255. Each code sits on a plateau, and the
-sweep reaches it from the last one, which avoids a cold operating point at
-every code. The supply first ramps up with code 0 on the inputs. While the
-inputs change between two plateaus, a conductance of 1 mS holds OUT and FINE
-near the voltages that the next code should give, and it is released on
-every plateau, so the plateau values carry no trace of it.
+The bench visits 67 codes: 0, 1, 2, 4, 8k for k = 1 to 31, 8k + 7 for
+k = 0 to 30, and 255. One DC sweep reaches all of them. D0 to D7 are
+behavioural sources that follow the swept voltage, the supply ramps up in
+eight points with code 0 on the inputs, and each code sits on a plateau
+that the sweep reaches from the one before, so no code needs a cold
+operating point.
 
-Three settings are not the usual ones.
+Between two plateaus the sweep takes five points. The inputs move a
+quarter of the way at each of the first four, and the fifth repeats the
+fourth. At these points a conductance of 1 mS holds OUT and FINE near the
+voltages that the codes give, and holds every decoder line of the
+schematic near its rail. A line that rises reaches its rail at the second
+point and a line that falls leaves its rail only then, so the switch to
+the new side of each unit turns on before the old one turns off and the
+cascode stays in saturation. On every plateau the holds are zero, so the
+plateau values carry no trace of them.
 
-* ngspice runs with ``ngbehavior=spe`` in place of signoff's
-  ``ngbehavior=hsa``. In the HSPICE mode every point of a DC sweep started
-  from scratch, as costly as a cold operating point. The Spectre mode gave
-  the same operating point of trim8 to the last printed digit, nominal and
-  with mismatch, and tests/linearity.test compares a plateau with a cold
-  operating point under signoff's own start-up lines.
-* reltol is 1e-6, vntol 1e-8 V and abstol 1e-14 A, because the DNL comes
-  from differences of plateau voltages near 1.5 V.
-* bypass and the KLU solver are on, which cut the time per iteration.
+===========================================  ============================
+Sweep setting                                Value
+===========================================  ============================
+ngspice mode                                 ``ngbehavior=spe``
+reltol, vntol, abstol                        1e-6, 1e-8 V, 1e-14 A
+bypass, solver                               on, KLU
+points between plateaus                      5 (inputs at 1/4, 1/2, 3/4,
+                                             1, 1)
+hold conductance                             1 mS
+===========================================  ============================
+
+In the HSPICE mode of ngspice every point of a DC sweep starts from scratch,
+so the bench selects the Spectre mode. tests/linearity.test compares
+plateaus with cold operating points under signoff's own start-up lines.
+reltol is tight because the DNL comes from differences of plateau voltages
+near 1.5 V.
+
+Plateau checks
+--------------
+
+Every plateau is checked before it is used.
+
+================  ===================================================
+Check             Bound
+================  ===================================================
+node voltages     every node of the block, the nodes inside the kit's
+                  device models included, within VSS − 0.1 V and
+                  VDD + 0.1 V
+supply current    drawn from VDD, above 0 and below 1 mA
+decoder lines     each line of the schematic within 10 % of VDD of the
+                  rail that the code asks
+numbers           every value a finite number
+================  ===================================================
+
+The supply bound is a physical one, far above the 8 µA row, so that a
+supply fault is measured by its row and not voided. The bench takes the
+probed nets (VB, VCAS, FINE and the 68 decoder lines) from the labels of
+xschem/trim8/trim8.sch, and a net that the netlist lacks ends the run with
+a message that names it. The ngspice logs are read line by line. Gmin
+stepping, singular-matrix warnings and range errors of the kit's
+res_xhigh_po expression are Newton failures that ngspice recovered from,
+and the bench counts them and leaves the verdict to the plateau checks.
+Any other line that the bench does not know ends the run.
+
+The table plateaus.txt in the run folder keeps every net of the netlist at
+every plateau, with the method that solved it. The nodes inside the kit's
+device models are checked but not kept.
+
+Fallback
+--------
+
+A plateau that the sweep does not reach, or that fails a check, is solved
+again alone. A transient with backward Euler (``method=gear maxord=1
+trtol=1000``) starts from the last accepted plateau, whose node voltages
+become its initial condition, switches the inputs to the refused code in
+20 ns and is read after 50 µs. Its end point is checked like any plateau.
+The sweep then goes on from there, with the transient's node voltages as
+nodesets of its first point. A code 0 that the first sweep does not reach
+is solved by a transient of 200 µs from a supply ramp of 10 µs. A run
+whose fallback fails a check prints no figure and exits non-zero, naming
+the code, the node and the value.
+
+Figures
+-------
 
 From the plateau voltages V(code) of OUT the bench takes the weight of each
 fine bit, V(0) − V(1), V(0) − V(2) and V(0) − V(4), and of each coarse unit,
@@ -59,54 +120,45 @@ carry_ratio        (the 127 to 128 step in the run's own LSB − 1), over
 carry_agree_lsb    largest difference between the 31 carries 8k+7 to
                    8k+8 at transistor level and in the behavioural loop
 hand_span_v        255 I_U R1 from the run's own operating point (V)
-cpu_s              ngspice CPU time of the run (s), not judged
+cpu_s              CPU time of the run, ngspice and the bench (s)
+fallback_codes     codes solved by the fallback transient
+plateaus_checked   plateau checks made, the refused ones included
 =================  ====================================================
 
-The carry_sigma row takes the sigma of carry_ratio over the 40 samples of
-a corner. The offset of one LSB does not change a sigma, and it makes the
-figure read as the carry error in predicted sigmas. For hand_span_v, I_U is
+No row judges the last three. The carry_sigma row takes the sigma of
+carry_ratio over the 40 samples of a corner. For hand_span_v, I_U is
 (VDD − VB)/(R_B M), with R_B as rb_top + rb_cas segments. R1 and one R_B
 segment are lone resistors of the configuration's geometry in the same
 deck at the same corner.
 
-A run fails, and prints no figure, when ngspice reports an error or a
-singular matrix, when the table lacks a code or holds a value that is not a
-number, or when the configuration lacks a key or the corner.
-
 Results
 -------
 
-The figures come from ``signoff run signoff/trim8.toml --only spec -j 6``
-on the schematic netlist. The worst column is over the samples that
-finished.
+The figures come from ``signoff sim signoff/trim8.toml linearity --corner
+tt,ss,ff,ss_hot --schematic --samples 40 -j 7`` on the schematic netlist,
+run on an 8-core machine. Every one of the 164 runs finished by the sweep
+alone, so no code needed the fallback.
 
-======  ========  ==========  =========  =========  ============  ===========
-Corner  Finished  Least step  Worst DNL  Worst INL  Carry sigma   Carry agree
-======  ========  ==========  =========  =========  ============  ===========
-tt      35 of 40  0.584       0.416      0.934      0.995         0.00245
-ss      36 of 40  0.653       0.365      0.952      1.084         0.00243
-ff      21 of 40  0.593       0.408      0.685      0.864         0.00245
-ss_hot  39 of 40  0.614       0.386      0.847      1.081         0.00245
-======  ========  ==========  =========  =========  ============  ===========
+======  ==========  =========  =========  ===========  ===========
+Corner  Least step  Worst DNL  Worst INL  Carry sigma  Carry agree
+======  ==========  =========  =========  ===========  ===========
+tt      0.584       0.416      0.934      1.051        0.00245
+ss      0.577       0.423      0.952      1.080        0.00243
+ff      0.592       0.408      0.909      1.020        0.00245
+ss_hot  0.614       0.386      0.847      1.073        0.00245
+======  ==========  =========  =========  ===========  ===========
 
-Every sample that finished meets its row. 29 of the 160 sample runs stop on
-an ngspice error during a code step, most of them at ff. The errors arise
-inside the kit's res_xhigh_po model ("out of range for ^" in its voltage
-coefficient) or as a singular matrix, while Newton iterations run far from
-the solution, and the bench refuses such a run rather than trust its
-plateaus. These rows therefore stand open in signoff/pending with the
-figures above.
+Every sample meets every row at every corner. The runs without mismatch
+give these figures.
 
-The runs without mismatch give these figures.
-
-======  =======  ========  ========  ========  ===========  ======
-Corner  DNL      INL       Span (V)  Hand (V)  Supply (µA)  CPU (s)
-======  =======  ========  ========  ========  ===========  ======
-tt      0.00251  0.01125   0.60001   0.60003   0.960        9.07
-ss      0.00248  0.01111   0.59342   0.59345   0.826        8.67
-ff      0.00251  0.01135   0.60566   0.60568   1.140        7.95
-ss_hot  0.00251  0.01132   0.60719   0.60721   0.845        7.88
-======  =======  ========  ========  ========  ===========  ======
+======  =======  ========  ========  ========  ===========
+Corner  DNL      INL       Span (V)  Hand (V)  Supply (µA)
+======  =======  ========  ========  ========  ===========
+tt      0.00251  0.01125   0.60001   0.60003   0.960
+ss      0.00248  0.01111   0.59342   0.59345   0.826
+ff      0.00251  0.01135   0.60566   0.60568   1.140
+ss_hot  0.00251  0.01132   0.60719   0.60721   0.845
+======  =======  ========  ========  ========  ===========
 
 The nominal DNL of 0.0025 LSB is the output resistance of the units and the
 FINE node's swing, and the INL of 0.011 LSB is the bow of the finite output
@@ -116,28 +168,59 @@ and the hand span agrees with the measured one to 0.005 %.
 Cost
 ----
 
-A nominal run takes 7.9 s to 9.1 s of ngspice CPU on the schematic, of
-which about 2 s is parsing. The sample runs take longer where Newton needs
-gmin stepping at a code step: on average 18.9 s at tt, 15.5 s at ss, 48.6 s
-at ff and 9.1 s at ss_hot, with the longest at 85 s (ff). So the 10 s budget
-of finding R3 holds for the nominal runs and not for the samples. The 164
-runs cost about 62 CPU minutes against the 27 that the CI budget planned.
+The CPU time of a run (cpu_s, ngspice and the bench together) over the 41
+runs of each corner in the same signoff sim run:
+
+======  =========  ============  ==============
+Corner  Mean (s)   Largest (s)   Fallback codes
+======  =========  ============  ==============
+tt      9.03       11.81         0
+ss      10.55      12.88         0
+ff      11.53      14.63         0
+ss_hot  9.99       12.62         0
+======  =========  ============  ==============
+
+The 164 runs take about 28 CPU minutes against the 55 of the CI budget. A
+fallback transient costs about 7 s of CPU, and the sweep that goes on after
+it about 3 s to 7 s more.
+
+The sweep shape was chosen on the 19 ff samples that the first bench
+refused, and then run on all 160 samples. Each variant ran with
+signoff's own headers and netlists of those samples, and the table gives
+ngspice's CPU alone. A gmin stepping is ngspice's fall-back to a cold
+operating point after a failed sweep point, and the first point of every
+run counts one.
+
+==========================================  ======  ==============  ============  ========
+Sweep between plateaus                      Runs    Gmin steppings  Non-physical  Mean CPU
+==========================================  ======  ==============  ============  ========
+inputs in one step, OUT and FINE held       19 ff   8 to 47 a run   3 runs        23.0 s
+the same, decoder lines held at 10 mS       19 ff   1 to 42 a run   none          15.5 s
+lines at 1 mS, four steps, both sides       160     1175 in all,    none          20.6 s
+switched together, itl2 = 1000                      591 at ss_hot
+the same, eight steps                       160     389 in all      none          14.1 s
+lines at 1 mS, four steps, new side first,  160     0 or 1 a run    none          9.1 s
+itl2 = 50 (chosen)
+the same, two steps, itl2 = 1000            160     641 in all,     1 run         13.6 s
+                                                    481 at ff
+==========================================  ======  ==============  ============  ========
+
+With both sides of the changing units switched together, the sweep passes a
+point where both switch gates sit near mid-rail, the cascode leaves
+saturation and every node of the unit moves. Newton then fails on about
+one code change in two for some samples, always on the same kind of change
+for a given sample, and ngspice falls back to a cold operating point.
+
+CI
+--
 
 =============================  ===========
 CI step                        CPU minutes
 =============================  ===========
-unit tests, data, size, emit   15 (est.)
-linearity, 164 runs            62
+unit tests, data, size, emit   see below
+linearity, 164 runs            28
 unit and bias benches          1
-total so far                   78
 =============================  ===========
-
-The first step is the 13 CPU minutes measured for the sizing guide plus
-about 2 for the decoder, bias and linearity tests, an estimate from their
-run times. On a 2-core machine that is about 40 minutes of wall time, estimated from
-these CPU times and not run there, before the layout, the settling and noise
-benches and the faults are added. The plan's 60 minutes will not hold once
-they are, unless the sample runs get cheaper.
 
 Tests
 -----
@@ -145,10 +228,31 @@ Tests
 tests/linearity.test holds the behavioural loop to hand calculations (an
 ideal DAC, one coarse weight of 8.6 LSB giving DNL 0.59624 and INL 0.29812,
 a negative step, the worse of two errors in both orders, and cases just past
-0.5 LSB DNL and 1 LSB INL). It runs the bench on recorded tables with code 7
-missing, a value that is not a number and an ngspice error, each of which
-must fail. On build/netlist/trim8.spice it runs the bench at the four
-corners and checks the carry agreement, the span against the hand span,
-the span spread against 6 %, and the supply against 48 I_U (38 units and
-the 10-unit reference). It also compares the plateau at code 128 with a
-cold operating point under signoff's start-up lines, 5e-8 LSB apart.
+0.5 LSB DNL and 1 LSB INL). On a recorded table (tests/cases/linearity/good,
+reduced from a nominal tt run by tests/cases/linearity/reduce.tcl) it makes
+one failing copy for each check: a ladder node at 487 V, VB at −0.83 V with
+OUT in range, a supply current of −1.8 mA, a decoder line at mid-rail, a
+code missing, a value that is not a number and a garbled row. Values just
+inside every bound pass and values just past it fail, and the worse of two
+nodes or two lines is named in both orders. A recorded log of recovered
+Newton failures is counted, and a log with a line the bench does not know
+fails.
+
+On build/netlist/trim8.spice it runs the bench at the four corners and
+checks the carry agreement, the span against the hand span, the span spread
+against 6 % and the supply against 48 I_U. A netlist with the line C5
+renamed ends the run naming the net. Plateaus of the nominal tt run and of
+ff sample 3 (codes 0, 127 and 255) equal cold operating points under
+signoff's start-up lines within 1 µV, and the cold points pass the checks.
+All 256 codes of tt sample 5, swept at transistor level, give the DNL and
+INL of the behavioural loop within 0.01 LSB, and the same comparison
+catches a swapped fine weight and a coarse weight of the wrong sense.
+
+The fallback is tested on ff sample 4 with the one-step sweep of the first
+bench, which tests/faults/linearity_one_step.patch (a deliberate test bug)
+applies to a copy of the bench. That sweep lands code 248 on a plateau with
+a ladder node at about 720 V. The bench refuses it, solves it by the
+fallback and goes on, and every plateau agrees with the bench's own sweep
+of the same sample and with a whole-run transient (200 µs for code 0, then
+100 µs a code) within 1 µV. The cold fallback from a supply ramp reaches the
+nominal plateau of code 0 within 1 µV.
