@@ -444,25 +444,29 @@ proc ::avert::linearity::sweep_deck {header netlist settings ports lines codes s
     }
     lappend deck "" {*}[lone_resistors $settings]
 
-    # Start from the last accepted plateau
     if {$start ne ""} {
-        lappend deck "" "* Last accepted plateau, code [dict get $start code]"
-        dict for {name value} [dict get $start values] {
-            if {[settable $name]} {
-                lappend deck ".nodeset v($name)=$value"
-            }
-        }
+        lappend deck "" {*}[state_lines .nodeset $start]
     }
-    lappend deck "" .control "dc vsweep 0 [expr {[llength $points] - 1}] 1" \
-        "set filetype=binary" "write run.raw" .endc .end
+    lappend deck "" {*}[control "dc vsweep 0 [expr {[llength $points] - 1}] 1"]
     return "[join $deck \n]\n"
 }
 
-# Whether .ic and .nodeset can name a node
+# Lines that set every node of an accepted plateau, by .ic or .nodeset
 # Device-internal nodes of the kit's models (m.NAME#body and the like) are
-# solved from their neighbours.
-proc ::avert::linearity::settable {name} {
-    return [expr {[string match xdut.* $name] || $name eq "out"}]
+# solved from their neighbours, so only the netlist's own nodes are set.
+proc ::avert::linearity::state_lines {command start} {
+    set lines [list "* Last accepted plateau, code [dict get $start code]"]
+    dict for {name value} [dict get $start values] {
+        if {[string match xdut.* $name] || $name eq "out"} {
+            lappend lines "$command v($name)=$value"
+        }
+    }
+    return $lines
+}
+
+# Control block: one analysis and a binary rawfile of every vector
+proc ::avert::linearity::control {analysis} {
+    return [list .control $analysis "set filetype=binary" "write run.raw" .endc .end]
 }
 
 # Write a fallback transient from an accepted plateau (or cold) to a code
@@ -493,15 +497,9 @@ proc ::avert::linearity::transient_deck {header netlist settings ports start cod
     if {$start eq ""} {
         set options " uic"
     } else {
-        lappend deck "" "* Last accepted plateau"
-        dict for {name value} [dict get $start values] {
-            if {[settable $name]} {
-                lappend deck ".ic v($name)=$value"
-            }
-        }
+        lappend deck "" {*}[state_lines .ic $start]
     }
-    lappend deck "" .control "tran 100n $stop 0 $largest$options" \
-        "set filetype=binary" "write run.raw" .endc .end
+    lappend deck "" {*}[control "tran 100n $stop 0 $largest$options"]
     return "[join $deck \n]\n"
 }
 
@@ -518,44 +516,30 @@ proc ::avert::linearity::log_lines {path} {
     set count 0
     set table 0
     foreach line $lines {
-        set known 0
         if {$line eq "Initial Transient Solution"} {
             set table 1
+        } elseif {$table && [matches $solution $line]} {
             continue
-        }
-        if {$table} {
-            foreach pattern $solution {
-                if {[regexp -- $pattern $line]} {
-                    set known 1
-                    break
-                }
-            }
-            if {$known} {
-                continue
-            }
+        } elseif {[matches $quiet $line]} {
             set table 0
-        }
-        foreach pattern $quiet {
-            if {[regexp -- $pattern $line]} {
-                set known 1
-                break
-            }
-        }
-        if {$known} {
-            continue
-        }
-        foreach pattern $recovered {
-            if {[regexp -- $pattern $line]} {
-                set known 1
-                incr count
-                break
-            }
-        }
-        if {!$known} {
+        } elseif {[matches $recovered $line]} {
+            set table 0
+            incr count
+        } else {
             error "ngspice reported '[string trim $line]', which the bench does not know (see $path)"
         }
     }
     return $count
+}
+
+# Whether a line matches any of the patterns
+proc ::avert::linearity::matches {patterns line} {
+    foreach pattern $patterns {
+        if {[regexp -- $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Values of one point of a rawfile: the block's node voltages and the kept
