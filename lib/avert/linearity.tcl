@@ -676,6 +676,8 @@ proc ::avert::linearity::quiet {args} {}
 # Returns a dict with plateaus (code to method and values), cpu, fallbacks,
 # checked and recoveries.
 proc ::avert::linearity::solve {folder header netlist settings ports lines {visit ""}} {
+    variable cold
+    variable warm
     set fine [dict get $settings fine]
     set remaining [expr {$visit eq "" ? [codes] : $visit}]
     set accepted [dict create]
@@ -752,8 +754,12 @@ proc ::avert::linearity::solve {folder header netlist settings ports lines {visi
             error "code $refused: the fallback transient wrote no rawfile, and no method is left (the sweep: $problem)"
         }
         set last [expr {[dict get $raw points] - 1}]
-        set stop [lindex [expr {$start eq "" ? $::avert::linearity::cold : $::avert::linearity::warm}] 0]
-        set time [::avert::rawfile::value $raw $last [::avert::rawfile::index $raw time]]
+        set stop [lindex [set [expr {$start eq "" ? "cold" : "warm"}]] 0]
+        set column [::avert::rawfile::index $raw time]
+        if {$column < 0 || $last < 0} {
+            error "code $refused: the fallback transient's rawfile holds no time point, and no method is left"
+        }
+        set time [::avert::rawfile::value $raw $last $column]
         if {abs($time - $stop) > 1e-3 * $stop} {
             error "code $refused: the fallback transient stopped at $time s of $stop s, and no method is left"
         }
