@@ -192,7 +192,8 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
        a mean of 9.0 s to 11.5 s of CPU a corner and 14.6 s at most
        (doc/linearity.rst). linearity-3.10 forces a refusal on ff sample 4
        and holds the fallback to the bench's sweep and to a whole-run
-       transient within 1 uV. The 2-core CI time is in doc/linearity.rst.
+       transient within 1 uV. ``taskset -c 0,1 bash .ci/run`` took 20 min
+       45 s (doc/linearity.rst, CI).
    * - R16
      - Under a layout fault only nets labelled in the top cell keep their
        names, so a bench that probes an unlabelled net is voided instead of

@@ -136,8 +136,9 @@ Results
 
 The figures come from ``signoff sim signoff/trim8.toml linearity --corner
 tt,ss,ff,ss_hot --schematic --samples 40 -j 7`` on the schematic netlist,
-run on an 8-core machine. Every one of the 164 runs finished by the sweep
-alone, so no code needed the fallback.
+run on an 8-core machine, and the 2-core CI run below gave the same
+figures. Every one of the 164 runs finished by the sweep alone, so no code
+needed the fallback.
 
 ======  ==========  =========  =========  ===========  ===========
 Corner  Least step  Worst DNL  Worst INL  Carry sigma  Carry agree
@@ -169,20 +170,22 @@ Cost
 ----
 
 The CPU time of a run (cpu_s, ngspice and the bench together) over the 41
-runs of each corner in the same signoff sim run:
+runs of each corner in the 2-core CI run (``taskset -c 0,1 bash .ci/run``
+on a clean clone of commit 71f1790), where every run finished by the
+sweep alone:
 
 ======  =========  ============  ==============
 Corner  Mean (s)   Largest (s)   Fallback codes
 ======  =========  ============  ==============
-tt      9.03       11.81         0
-ss      10.55      12.88         0
-ff      11.53      14.63         0
-ss_hot  9.99       12.62         0
+tt      7.78       9.88          0
+ss      8.31       10.88         0
+ff      9.26       11.99         0
+ss_hot  8.50       10.44         0
 ======  =========  ============  ==============
 
-The 164 runs take about 28 CPU minutes against the 55 of the CI budget. A
-fallback transient costs about 7 s of CPU, and the sweep that goes on after
-it about 3 s to 7 s more.
+The 164 runs took 23.1 CPU minutes, a mean of 8.46 s a run. A fallback
+transient costs about 7 s of CPU, and the sweep that goes on after it
+about 3 s to 7 s more.
 
 The sweep shape was chosen on the 19 ff samples that the first bench
 refused, and then run on all 160 samples. Each variant ran with
@@ -214,13 +217,21 @@ for a given sample, and ngspice falls back to a cold operating point.
 CI
 --
 
-=============================  ===========
-CI step                        CPU minutes
-=============================  ===========
-unit tests, data, size, emit   see below
-linearity, 164 runs            28
-unit and bias benches          1
-=============================  ===========
+The same 2-core run took 20 min 45 s of wall time and 36 CPU minutes in
+all, against the 60 minutes that CI allows.
+
+==============================  ==========  ===========
+CI step                         Wall (s)    CPU (min)
+==============================  ==========  ===========
+make test                       291         5.3
+make data                       65          2.1
+make size-check                 178         4.9
+signoff run                     710         23.5
+==============================  ==========  ===========
+
+The signoff step holds the 164 linearity runs (23.1 CPU minutes) and the
+unit and bias benches. The same CI on 6 cores (``taskset -c 2-7``, commit
+5c1bad4, run beside the 2-core one) took 11 min 2 s.
 
 Tests
 -----
