@@ -111,8 +111,8 @@ the code rises, in the LSB of the end points (B(0) − B(255))/255.
 Figure             Meaning
 =================  ====================================================
 min_step_lsb       smallest step of the behavioural transfer (LSB)
-dnl_lsb            largest |step − 1| (LSB)
-inl_lsb            largest |INL| against the end-point line (LSB)
+dnl_lsb            largest \|step − 1\| (LSB)
+inl_lsb            largest \|INL\| against the end-point line (LSB)
 span_v             V(0) − V(255) at transistor level (V)
 idd_ua             supply current at code 255, bias included (µA)
 carry_ratio        (the 127 to 128 step in the run's own LSB − 1), over
