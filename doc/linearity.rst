@@ -183,9 +183,10 @@ ff      9.26       11.99         0
 ss_hot  8.50       10.44         0
 ======  =========  ============  ==============
 
-The 164 runs took 23.1 CPU minutes, a mean of 8.46 s a run. A fallback
-transient costs about 7 s of CPU, and the sweep that goes on after it
-about 3 s to 7 s more.
+The 164 runs took 23.1 CPU minutes, a mean of 8.46 s a run. The sum of
+cpu_s agrees with the 23.5 CPU minutes that the CI step took as a whole.
+In linearity-3.10 the fallback transient of ff sample 4 took 3.1 s of CPU
+and the sweep that went on after it 2.8 s.
 
 The sweep shape was chosen on the 19 ff samples that the first bench
 refused, and then run on all 160 samples. Each variant ran with
