@@ -22,7 +22,7 @@ RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
 SIZE_trim8 := -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3
 SIZE := ./avert size $(SIZE_$(CONFIG)) -data $(DATA) -jobs $(JOBS)
 
-.PHONY: all test emit emit-check netlist gds data size size-check plots signoff clean
+.PHONY: all test emit emit-check netlist gds data data-check size size-check plots signoff clean
 
 all: netlist gds
 
@@ -46,6 +46,11 @@ data:
 	$(CHARACTERISE) -device nfet_01v8 $(FET_LISTS) -seed 7
 	$(CHARACTERISE) -device pfet_01v8 $(FET_LISTS) -seed 8
 	$(CHARACTERISE) -device res_xhigh_po $(RES_LISTS) -seed 9
+
+# Characterise again into build/data for the rebuilt comparison
+data-check:
+	rm -rf build/data
+	$(MAKE) data DATA=build/data/sky130
 
 # Size the configuration from the tables
 size:
@@ -75,7 +80,7 @@ build/gds/%.gds: magic/$(CONFIG)/%.tcl lib/avert/magic_build.tcl
 	test -s $@
 
 # Run the whole sign-off
-signoff: netlist gds emit-check
+signoff: netlist gds emit-check data-check size-check
 	signoff run signoff/$(CONFIG).toml
 
 clean:

@@ -169,7 +169,7 @@ test characterise-2.1 {an ngspice that fails writes no table} -body {
 
 test characterise-2.2 {an ngspice that prints no value writes no table} -body {
     global cases
-    lassign [small silent {-device res_xhigh_po -W 0.69 -L {10 40} -mc 4 -seed 1} [file join $cases silent]] code output
+    lassign [small silent {-device res_xhigh_po -W {0.69 1.41} -L {10 40} -mc 4 -seed 1} [file join $cases silent]] code output
     list $code [string match "*nothing written: *printed no value for i(vm1)*" $output] [left silent]
 } -result {1 1 {}}
 
@@ -335,14 +335,15 @@ test characterise-4.6 {sheet and end resistance against the kit's body and head 
 # Limits of the options, checked without running a deck
 
 test characterise-5.1 {each limit holds and the value just past it fails} -body {
-    global limits
+    global limits scratch
     set results {}
     foreach {arguments} [list {-L 0.15 -mc 2 -seed 200000} {-L 0.149 -mc 2 -seed 1} \
                              {-L 1 -mc 1 -seed 1} {-L 1 -mc 2 -seed 200001} \
-                             {-L 1 -mc 2 -seed -1} {-L 1 -W 0.42 -mc 2 -seed 1} \
-                             {-L 1 -W 0.415 -mc 2 -seed 1} {-L 20 -mc 2 -seed 1} \
+                             {-L 1 -mc 2 -seed -1} {-L {1 2} -W {0.42 1} -mc 2 -seed 1} \
+                             {-L {1 2} -W {0.415 1} -mc 2 -seed 1} {-L 20 -mc 2 -seed 1} \
                              {-L 20.005 -mc 2 -seed 1}] {
-        if {[catch {avert::characterise::options [concat -device nfet_01v8 $arguments -limits $limits]} job]} {
+        set out [file join $scratch limits]
+        if {[catch {avert::characterise::options [concat -device nfet_01v8 $arguments -limits $limits -out $out]} job]} {
             lappend results $job
         } else {
             lappend results ok
@@ -355,7 +356,7 @@ test characterise-5.2 {an area window that leaves fewer than three geometries fa
     global limits
     avert::characterise::options [list -device nfet_01v8 -W {1 5} -L {1 2} -area {4 10} \
                                       -mc 2 -seed 1 -limits $limits]
-} -returnCodes error -result {only 2 geometries of the W and L lists lie within -area 4 10, a fit needs 3}
+} -returnCodes error -result {the W and L lists give only 2 geometries within -area 4 10, a fit needs 3}
 
 test characterise-5.3 {a resistor length below the kit's least fails} -body {
     global limits
@@ -390,6 +391,157 @@ test characterise-6.2 {a stack of 20 um parts solves at ss} -body {
     set gate [ss_stack stack20 20]
     expr {$gate > 0.4 && $gate < 0.9}
 } -result 1
+
+# Refusals before any deck runs, and the tables of other command lines
+
+# Names in the scratch folder that begin with a run's name
+proc leftovers {name} {
+    global scratch
+    return [lsort [glob -nocomplain -directory $scratch -tails $name $name.*]]
+}
+
+# Clear a run's folders
+proc clear {name} {
+    global scratch
+    foreach path [leftovers $name] {
+        file delete -force -- [file join $scratch $path]
+    }
+}
+
+# Texts of every table under a folder, by name
+proc texts {folder} {
+    set result {}
+    foreach path [lsort [glob -nocomplain -directory $folder */*.txt]] {
+        set channel [open $path r]
+        lappend result [file tail $path] [read $channel]
+        close $channel
+    }
+    return $result
+}
+
+# First line of a table
+proc first_line {path} {
+    set channel [open $path r]
+    gets $channel line
+    close $channel
+    return $line
+}
+
+test characterise-7.1 {one width fails before any deck runs and leaves nothing} -body {
+    set results {}
+    foreach arguments {{-device res_xhigh_po -W 0.69 -L {10 40 160} -mc 4 -seed 1}
+                       {-device nfet_01v8 -W 1 -L {1 2 5} -mc 4 -seed 1}} {
+        clear onewidth
+        lassign [small onewidth $arguments] code output
+        lappend results $code $output [leftovers onewidth]
+    }
+    set results
+} -result {1 {avert characterise: the geometries of the W and L lists have only one width, a fit needs 2 to find its width term} {} 1 {avert characterise: the geometries of the W and L lists have only one width, a fit needs 2 to find its width term} {}}
+
+test characterise-7.2 {two widths in three geometries pass, two geometries or one width inside -area fail} -body {
+    global limits scratch
+    set results {}
+    foreach arguments {{-W {1 5} -L {1 2} -area {1 5}} {-W {1 5} -L {1 2} -area {1 2}}
+                       {-W {1 5} -L {1 2 3} -area {1 3}} {-W {0.69 1.41} -L 10}} {
+        set device [expr {[lindex $arguments 1] eq "{0.69 1.41}" || [lindex $arguments 1] eq "0.69 1.41" ? "res_xhigh_po" : "nfet_01v8"}]
+        if {[catch {avert::characterise::options [concat -device $device $arguments -mc 2 -seed 1 \
+                                                      -limits $limits -out [file join $scratch limits]]} message]} {
+            lappend results $message
+        } else {
+            lappend results ok
+        }
+    }
+    set results
+} -result {ok {the W and L lists give only 2 geometries within -area 1 2, a fit needs 3} {the geometries of the W and L lists within -area 1 3 have only one width, a fit needs 2 to find its width term} {the W and L lists give only 2 geometries, a fit needs 3}}
+
+test characterise-7.3 {an -out or -work folder that can't be written fails before any deck runs} -body {
+    global scratch
+    clear blocked
+    set blocker [file join $scratch blocked.file]
+    close [open $blocker w]
+    set results {}
+    foreach where [list [list -out [file join $blocker tables]] [list -out $blocker] \
+                       [list -work [file join $blocker runs]]] {
+        set arguments [list characterise -device res_xhigh_po -W {0.69 1.41} -L {10 40} -mc 4 -seed 1 \
+                           -corners tt -limits $::limits -out [file join $scratch blocked.out] \
+                           -work [file join $scratch blocked.work] {*}$where]
+        lassign [avert $arguments] code output
+        lappend results $code [string match "avert characterise: -[string range [lindex $where 0] 1 end] folder * can't be written: *blocked.file is not a folder" $output]
+    }
+    lappend results [leftovers blocked]
+} -result {1 1 1 1 1 1 blocked.file}
+
+test characterise-7.4 {a table of another command line is kept unless -force is given} -body {
+    global scratch limits
+    clear owned
+    set out [file join $scratch owned.out]
+    set lists {-device res_xhigh_po -W {0.69 1.41} -L {10 40} -mc 4}
+    set common [list -limits $limits -out $out -jobs 2]
+    set results {}
+
+    # First run writes the tt tables
+    lassign [avert [concat characterise $lists -seed 1 -corners tt $common -work [file join $scratch owned.first]]] code
+    lappend results $code
+    set before [texts $out]
+
+    # Another seed is refused, and nothing changes or is left behind
+    lassign [avert [concat characterise $lists -seed 2 -corners tt $common -work [file join $scratch owned.second]]] code output
+    lappend results $code [string match "avert characterise: */owned.out/res_xhigh_po/resistance_tt.txt was written by 'avert characterise -device res_xhigh_po -W {0.69 1.41} -L {10 40} -mc 4 -seed 1 -corners tt -limits *' (and 2 more tables), so this run would overwrite it; give -force to overwrite, or choose another -out" $output]
+    lappend results [expr {[texts $out] eq $before}] [file exists [file join $scratch owned.second]]
+
+    # The same command line with other -jobs and -work is not refused
+    lassign [avert [concat characterise $lists -seed 1 -corners tt -limits $limits -out $out -jobs 1 \
+                        -work [file join $scratch owned.third]]] code
+    lappend results $code
+
+    # Another corner writes only its own tables
+    lassign [avert [concat characterise $lists -seed 2 -corners ss $common -work [file join $scratch owned.fourth]]] code
+    lappend results $code [string match "* -seed 1 *" [first_line [file join $out res_xhigh_po fit_tt.txt]]] \
+        [string match "* -seed 2 *" [first_line [file join $out res_xhigh_po fit_ss.txt]]]
+
+    # -force overwrites
+    lassign [avert [concat characterise $lists -seed 2 -corners tt $common -force -work [file join $scratch owned.fifth]]] code
+    lappend results $code [string match "* -seed 2 -corners tt -limits *" [first_line [file join $out res_xhigh_po fit_tt.txt]]] \
+        [string match "*-force*" [first_line [file join $out res_xhigh_po fit_tt.txt]]]
+} -result {0 1 1 1 0 0 0 1 1 0 1 0}
+
+test characterise-7.5 {a table that names no command line, or an unreadable one, is refused} -body {
+    global scratch limits
+    clear garbled
+    set out [file join $scratch garbled.out]
+    set arguments [list characterise -device res_xhigh_po -W {0.69 1.41} -L {10 40} -mc 4 -seed 1 \
+                       -corners tt -limits $limits -out $out -jobs 2 -work [file join $scratch garbled.work]]
+    lassign [avert $arguments] first
+    set path [file join $out res_xhigh_po mismatch_tt.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text [string first \n $text]+1 end]
+    close $channel
+    lassign [avert $arguments] garbled output
+    file delete $path
+    file mkdir $path
+    lassign [avert $arguments] folder output2
+    list $first $garbled [string match "*mismatch_tt.txt does not name the command line that wrote it, so this run would overwrite it*" $output] \
+        $folder [string match "*mismatch_tt.txt does not name the command line that wrote it*" $output2]
+} -result {0 1 1 1 1}
+
+test characterise-7.6 {make data writes all three devices into an empty folder, and again over them} -body {
+    global root scratch
+    clear makedata
+    set out [file join $scratch makedata]
+    set make [list make -s -C $root data DATA=$out JOBS=2 \
+                  "FET_LISTS=-W '0.42 1' -L '1 2' -mc 4 -corners tt" \
+                  "RES_LISTS=-W '0.69 1.41' -L '10 40' -mc 4 -corners tt"]
+    set results {}
+    foreach pass {1 2} {
+        puts "characterise-7.6: make data, pass $pass"
+        lappend results [catch {exec {*}$make 2>@1} output]
+        lappend results [lsort [glob -nocomplain -directory $out -tails */*.txt]]
+    }
+    set results
+} -result {0 {nfet_01v8/fit_tt.txt nfet_01v8/gmid_tt.txt nfet_01v8/mismatch_tt.txt pfet_01v8/fit_tt.txt pfet_01v8/gmid_tt.txt pfet_01v8/mismatch_tt.txt res_xhigh_po/fit_tt.txt res_xhigh_po/mismatch_tt.txt res_xhigh_po/resistance_tt.txt} 0 {nfet_01v8/fit_tt.txt nfet_01v8/gmid_tt.txt nfet_01v8/mismatch_tt.txt pfet_01v8/fit_tt.txt pfet_01v8/gmid_tt.txt pfet_01v8/mismatch_tt.txt res_xhigh_po/fit_tt.txt res_xhigh_po/mismatch_tt.txt res_xhigh_po/resistance_tt.txt}}
 
 # Specification corners
 

@@ -37,11 +37,11 @@ test cli-1.1 {no subcommand prints the usage} -body {
 
 test cli-1.2 {an unknown subcommand fails} -body {
     run sizing
-} -match glob -result {2 {avert: unknown subcommand 'sizing'*}}
+} -result {2 {avert: unknown command 'sizing' (commands: characterise, size, emit; avert help lists their options)}}
 
 test cli-1.3 {an unknown option fails} -body {
     run emit -config $config -width 3
-} -match glob -result {1 {*Illegal option "-width"*}}
+} -result {1 {avert emit: unknown option -width (avert emit -help lists the options)}}
 
 test cli-1.4 {emit needs a configuration} -body {
     run emit
@@ -127,6 +127,150 @@ test layout-1.2 {an unknown cell fails} -body {
 test layout-1.3 {a missing parameter fails} -body {
     avert::layout::text trim8_res {res_w 0.69} header
 } -returnCodes error -result {layout of trim8_res needs parameter res_l}
+
+# Help of each command
+
+# Option names of a command, from its own table
+proc option_names {command} {
+    package require avert::cli
+    lassign [avert::cli::table $command] summary table
+    return [avert::options::names $table]
+}
+
+test cli-4.1 {-help, --help and help COMMAND print every option of the command and exit 0} -body {
+    set results {}
+    foreach command {characterise size emit} {
+        set names [option_names $command]
+        foreach words [list [list $command -help] [list $command --help] [list help $command] \
+                           [list $command -device nfet_01v8 -help]] {
+            lassign [run {*}$words] code output
+            set missing {}
+            foreach name $names {
+                if {![regexp -line "^  -$name +\\S" $output]} {
+                    lappend missing $name
+                }
+            }
+            lappend results [list $words $code [llength $names] $missing [string match "usage: avert $command *" $output]]
+        }
+    }
+    set bad {}
+    foreach result $results {
+        lassign $result words code count missing usage
+        if {$code != 0 || $count < 3 || [llength $missing] || !$usage} {
+            lappend bad $result
+        }
+    }
+    list [llength $results] $bad
+} -result {12 {}}
+
+test cli-4.2 {help prints each option's default from the table} -body {
+    package require avert::cli
+    set bad {}
+    foreach command {characterise size emit} {
+        lassign [avert::cli::table $command] summary table
+        lassign [run $command -help] code output
+        foreach {name default kind meaning} $table {
+            if {"required" in $kind} {
+                set pattern "^  -$name +.*\\(required\\)$"
+            } elseif {"flag" in $kind} {
+                set pattern "^  -$name +.*\\(off unless given\\)$"
+            } elseif {$default ne ""} {
+                set pattern "^  -$name +.*\\(default [string map {. \\.} $default]\\)$"
+            } else {
+                set pattern "^  -$name +.*default"
+            }
+            if {![regexp -line $pattern $output]} {
+                lappend bad $command -$name
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test cli-4.3 {avert help names every command and prints each one's options} -body {
+    lassign [run help] code output
+    set missing {}
+    foreach command {characterise size emit} {
+        if {![string match "*usage: avert $command *" $output]} {
+            lappend missing $command
+        }
+        foreach name [option_names $command] {
+            if {![regexp -line "^  -$name +\\S" $output]} {
+                lappend missing $command -$name
+            }
+        }
+    }
+    list $code $missing
+} -result {0 {}}
+
+test cli-4.4 {help of an unknown command fails} -body {
+    run help sizing
+} -result {2 {avert help: unknown command 'sizing' (commands: characterise, size, emit)}}
+
+test cli-4.5 {every option that the documents name is in its command's table} -body {
+    set documents [concat [list [file join $root README.md]] [lsort [glob -directory [file join $root doc] *.rst]]]
+    set named {}
+    foreach path $documents {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+
+        # Command lines
+        foreach {whole command rest} [regexp -all -inline {avert (characterise|size|emit)([^\n`|]*)} $text] {
+            foreach option [regexp -all -inline {(?:^|\s)-[a-zA-Z]+} $rest] {
+                dict lappend named $command [string trim $option]
+            }
+        }
+
+        # Option tables and mentions in each command's guide
+        set guides {characterise.rst characterise size.rst size bias.rst size}
+        if {[dict exists $guides [file tail $path]]} {
+            set guide [dict get $guides [file tail $path]]
+            foreach {whole option} [regexp -all -inline {``(-[a-zA-Z]+)[ `]} $text] {
+                dict lappend named $guide $option
+            }
+        }
+    }
+    set unknown {}
+    set counted {}
+    dict for {command options} $named {
+        set names [option_names $command]
+        foreach option [lsort -unique $options] {
+            if {[string range $option 1 end] ni $names} {
+                lappend unknown "$command $option"
+            }
+        }
+        lappend counted $command [expr {[llength [lsort -unique $options]] >= 3}]
+    }
+    list [lsort -stride 2 $counted] $unknown
+} -result {{characterise 1 emit 1 size 1} {}}
+
+test options-1.1 {a flag takes no value and stays out of the typed line} -body {
+    package require avert::options
+    set table {name {} required {a name} force {} {flag untyped} {overwrite} count 3 {} {a count}}
+    list [avert::options::parse {-name a -force -count 4} $table] [avert::options::parse {-name a} $table]
+} -result {{{name a force 1 count 4} { -name a -count 4}} {{name a force 0 count 3} { -name a}}}
+
+test options-1.2 {a table with a short row or an unknown kind fails} -body {
+    package require avert::options
+    set results {}
+    foreach table {{name {} required} {name {} optional {a name}} {name {} {} {}}} {
+        catch {avert::options::parse {-name a} $table} message
+        lappend results $message
+    }
+    set results
+} -result {{option table has 3 words, not rows of 4} {option -name has an unknown kind 'optional'} {option -name has no meaning}}
+
+test options-1.3 {a required option that is missing fails, an unknown one is named} -body {
+    package require avert::options
+    set table {name {} required {a name}}
+    set results {}
+    foreach words {{} {-name a -other b} {-name a extra}} {
+        catch {avert::options::parse $words $table} message
+        lappend results $message
+    }
+    set results
+} -result {{-name is required} {unknown option -other} {unexpected argument 'extra'}}
 
 # Remove the scratch folders
 foreach folder [glob -nocomplain -directory [temporaryDirectory] avert-*-[pid]] {

@@ -25,6 +25,24 @@ namespace eval ::avert::characterise {
     }
     variable grid 0.005
     variable deck_devices 1000
+
+    # Options: name, default, kind, meaning
+    variable summary "Measures one kit device at each corner and writes its gm/ID, mismatch\nand Pelgrom fit tables to OUT/DEVICE."
+    variable table {
+        device  {} required {kit device: nfet_01v8, pfet_01v8 or res_xhigh_po}
+        L       {} required {channel or resistor lengths in um, a list}
+        mc      {} required {pairs for each geometry and current density, 2 or more}
+        seed    {} required {base seed, 0 to 200000}
+        W       {} {} {widths in um, a list (default 0.42 1 4 for transistors, the five kit widths for res_xhigh_po)}
+        density {} {} {mirror currents in A per square, at least one weak and one strong (default 2e-8 5e-6 for nfet_01v8, 1e-8 2e-6 for pfet_01v8)}
+        area    {} {} {least and greatest gate area in um^2 of the mismatch geometries (default all)}
+        corners {tt ss ff ss_hot} {} {corners by name, as the limits file defines them}
+        limits  signoff/trim8.limits.toml {} {locked limits file that defines the corners}
+        out     build/data/sky130 untyped {folder of the tables, written as OUT/DEVICE/NAME_CORNER.txt}
+        force   {} {flag untyped} {overwrite tables that another command line wrote}
+        jobs    {} untyped {ngspice runs side by side, one thread each (default the number of cores)}
+        work    build/characterise untyped {folder of the run folders}
+    }
     variable sweep {start 0.1 stop 1.8 step 0.025}
     variable drop 0.05
 }
@@ -39,9 +57,8 @@ proc ::avert::characterise::main {arguments} {
 proc ::avert::characterise::options {arguments} {
     variable devices
     variable grid
-    lassign [::avert::options::parse $arguments {device "" L "" W "" mc "" seed ""
-        corners {tt ss ff ss_hot} out data/sky130 density "" jobs "" work build/characterise
-        limits signoff/trim8.limits.toml area ""} {out jobs work} {device L mc seed}] given typed
+    variable table
+    lassign [::avert::options::parse $arguments $table] given typed
     array set option $given
 
     # Device
@@ -98,17 +115,27 @@ proc ::avert::characterise::options {arguments} {
         if {[llength $area] != 2 || [lindex $area 0] >= [lindex $area 1]} {
             error "-area '$option(area)' is not a least and a greatest gate area in um^2"
         }
-        set inside 0
-        foreach w $widths {
-            foreach l $lengths {
-                if {$w * $l >= [lindex $area 0] && $w * $l <= [lindex $area 1]} {
-                    incr inside
+    }
+
+    # Geometries of the fit
+    set inside 0
+    set fitted {}
+    foreach w $widths {
+        foreach l $lengths {
+            if {$w * $l >= [lindex $area 0] && $w * $l <= [lindex $area 1]} {
+                incr inside
+                if {$w ni $fitted} {
+                    lappend fitted $w
                 }
             }
         }
-        if {$inside < 3} {
-            error "only $inside geometries of the W and L lists lie within -area $option(area), a fit needs 3"
-        }
+    }
+    set within [expr {$option(area) eq "" ? "" : " within -area $option(area)"}]
+    if {$inside < 3} {
+        error "the W and L lists give only $inside geometries$within, a fit needs 3"
+    }
+    if {[llength $fitted] < 2} {
+        error "the geometries of the W and L lists$within have only one width, a fit needs 2 to find its width term"
     }
 
     # Current densities
@@ -144,11 +171,63 @@ proc ::avert::characterise::options {arguments} {
     }
     ::avert::ngspice::check
 
+    # Folders and tables, before any deck runs
+    set command "avert characterise$typed"
+    set folder [file join $option(out) $device]
+    ::avert::files::writable $folder "-out folder $option(out)"
+    ::avert::files::writable [file join $option(work) $device] "-work folder $option(work)"
+    set names [expr {$kind eq "fet" ? {gmid mismatch fit} : {resistance mismatch fit}}]
+    set paths {}
+    foreach corner [dict keys $corners] {
+        foreach name $names {
+            lappend paths [file join $folder ${name}_$corner.txt]
+        }
+    }
+    if {!$option(force)} {
+        refuse_overwrite $paths $command
+    }
+
     return [dict create device $device spec $spec kind $kind \
                 lengths [lsort -real $lengths] widths [lsort -real $widths] \
                 density [lsort -real $density] area $area mc $mc seed $seed corners $corners \
                 out $option(out) work [file join $option(work) $device] jobs $jobs \
-                command "avert characterise$typed"]
+                command $command]
+}
+
+# Refuse to overwrite a table that another command line wrote
+proc ::avert::characterise::refuse_overwrite {paths command} {
+    set others {}
+    foreach path $paths {
+        if {![file exists $path]} {
+            continue
+        }
+        set first ""
+        if {[file isfile $path]} {
+            catch {
+                set channel [open $path r]
+                try {
+                    gets $channel first
+                } finally {
+                    close $channel
+                }
+            }
+        }
+        if {$first ne "# written by $command"} {
+            lappend others $path $first
+        }
+    }
+    if {![llength $others]} {
+        return
+    }
+    lassign $others path first
+    if {[string match "# written by *" $first]} {
+        set by "was written by '[string range $first 13 end]'"
+    } else {
+        set by "does not name the command line that wrote it"
+    }
+    set count [expr {[llength $others] / 2}]
+    set more [expr {$count > 1 ? " (and [expr {$count - 1}] more tables)" : ""}]
+    error "$path $by$more, so this run would overwrite it; give -force to overwrite, or choose another -out"
 }
 
 # Check a list of positive numbers at or above a minimum

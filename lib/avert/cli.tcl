@@ -1,56 +1,109 @@
 # avert command line
 package provide avert::cli 0.1
-package require cmdline
 package require avert::config
+package require avert::options
 
 namespace eval ::avert::cli {
-    variable usage {usage: avert characterise|size|emit ?options?
-  avert emit -config cfg/trim8.tcl ?-xschem xschem/trim8? ?-magic magic/trim8?
-  avert characterise -device D -L {..} -mc N -seed S ?-W {..}? ?-corners {..}? ?-density {..}?
-      ?-out data/sky130? ?-limits signoff/trim8.limits.toml? ?-jobs N? ?-work build/characterise?
-  avert size -bits N -fine M -coarse K -iunit I -dnl D -sigma S -out cfg/BLOCK.tcl
-      ?-inl 1? ?-span 0.6? ?-samples 40? ?-yield 0.9? ?-corners {tt ss ff ss_hot}? ?-data data/sky130?
-      ?-seed 5? ?-draws 50000? ?-pairs 1000? ?-load 1p? ?-cvb 10p? ?-jobs N? ?-work build/size?}
+    variable commands {
+        characterise {measure a kit device into gm/ID, mismatch and fit tables}
+        size {size a DAC from the tables and write its configuration}
+        emit {write the schematics and layouts of a configuration}
+    }
+
+    # Options of emit: name, default, kind, meaning
+    variable emit_summary "Writes the xschem schematic and symbol of every cell of the configured\nblock, and the Magic Tcl layouts that are drawn so far."
+    variable emit_table {
+        config {} required {configuration file written by avert size (cfg/trim8.tcl)}
+        xschem {} {} {folder of the schematics and symbols (default xschem/BLOCK)}
+        magic  {} {} {folder of the Magic Tcl layouts (default magic/BLOCK)}
+    }
+}
+
+# Summary and option table of a command
+proc ::avert::cli::table {command} {
+    variable emit_summary
+    variable emit_table
+    switch -- $command {
+        emit {
+            return [list $emit_summary $emit_table]
+        }
+        characterise - size {
+            package require avert::$command
+            return [list [set ::avert::${command}::summary] [set ::avert::${command}::table]]
+        }
+    }
+    error "unknown command '$command'"
+}
+
+# Help of one command, or of all
+proc ::avert::cli::help {{command ""}} {
+    if {$command ne ""} {
+        lassign [table $command] summary options
+        return [::avert::options::help $command $summary $options]
+    }
+    set text [overview]
+    foreach name [dict keys $::avert::cli::commands] {
+        append text "\n\n[help $name]"
+    }
+    return $text
+}
+
+# Commands in one line each
+proc ::avert::cli::overview {} {
+    variable commands
+    set lines [list "usage: avert COMMAND ?option value ...?" "" \
+                   "Run avert from the project's root folder as ./avert. Commands:"]
+    dict for {name brief} $commands {
+        lappend lines [format "  %-13s %s" $name $brief]
+    }
+    lappend lines "" "avert help COMMAND, avert COMMAND -help and avert COMMAND --help print" \
+        "the options of a command with their defaults."
+    return [join $lines \n]
 }
 
 # Run one command line and return the exit code
 proc ::avert::cli::main {arguments} {
-    variable usage
+    variable commands
+    set names [dict keys $commands]
     if {[llength $arguments] == 0} {
-        puts stderr $usage
+        puts stderr [overview]
         return 2
     }
     set subcommand [lindex $arguments 0]
     try {
         set arguments [lassign [rejoin $arguments] subcommand]
+        if {$subcommand in {help -help --help -h}} {
+            if {[llength $arguments] > 1 || ([llength $arguments] == 1 && [lindex $arguments 0] ni $names)} {
+                puts stderr "avert help: unknown command '[join $arguments]' (commands: [join $names {, }])"
+                return 2
+            }
+            puts [help [lindex $arguments 0]]
+            return 0
+        }
+        if {$subcommand ni $names} {
+            puts stderr "avert: unknown command '$subcommand' (commands: [join $names {, }]; avert help lists their options)"
+            return 2
+        }
+        if {[::avert::options::wants_help $arguments]} {
+            puts [help $subcommand]
+            return 0
+        }
         switch -- $subcommand {
             emit {
                 return [emit $arguments]
             }
-            characterise {
-                package require avert::characterise
-                foreach path [::avert::characterise::main $arguments] {
-                    puts "avert characterise: wrote $path"
+            characterise - size {
+                package require avert::$subcommand
+                foreach path [::avert::${subcommand}::main $arguments] {
+                    puts "avert $subcommand: wrote $path"
                 }
                 return 0
-            }
-            size {
-                package require avert::size
-                foreach path [::avert::size::main $arguments] {
-                    puts "avert size: wrote $path"
-                }
-                return 0
-            }
-            help - -help - --help {
-                puts $usage
-                return 0
-            }
-            default {
-                puts stderr "avert: unknown subcommand '$subcommand'\n$usage"
-                return 2
             }
         }
     } on error {message} {
+        if {[string match "unknown option *" $message]} {
+            append message " (avert $subcommand -help lists the options)"
+        }
         puts stderr "avert $subcommand: $message"
         return 1
     }
@@ -85,20 +138,9 @@ proc ::avert::cli::rejoin {words} {
 
 # Emit the views of one configuration
 proc ::avert::cli::emit {arguments} {
+    variable emit_table
     set typed [concat avert emit $arguments]
-    array set option {config "" xschem "" magic ""}
-    while {[set status [cmdline::getopt arguments {config.arg xschem.arg magic.arg} name value]] > 0} {
-        set option($name) $value
-    }
-    if {$status < 0} {
-        error $value
-    }
-    if {[llength $arguments]} {
-        error "unexpected argument '[lindex $arguments 0]'"
-    }
-    if {$option(config) eq ""} {
-        error "-config is required"
-    }
+    array set option [lindex [::avert::options::parse $arguments $emit_table] 0]
 
     set params [::avert::config::read $option(config)]
     package require avert::emit

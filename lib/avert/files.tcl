@@ -29,3 +29,23 @@ proc ::avert::files::write_all {files} {
     }
     return $written
 }
+
+# Fail early when a folder can't be made or written
+# A folder that does not exist yet is judged by its nearest existing parent,
+# so the check creates nothing.
+proc ::avert::files::writable {folder label} {
+    set probe $folder
+    while {![file exists $probe]} {
+        set parent [file dirname $probe]
+        if {$parent eq $probe} {
+            break
+        }
+        set probe $parent
+    }
+    if {![file isdirectory $probe]} {
+        error "$label can't be written: $probe is not a folder"
+    }
+    if {![file writable $probe]} {
+        error "$label can't be written: $probe is read-only"
+    }
+}

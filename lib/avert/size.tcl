@@ -30,6 +30,32 @@ namespace eval ::avert::size {
     variable band {1 1e6}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
+
+    # Options: name, default, kind, meaning
+    variable summary "Sizes the unit current source, the unit resistor and the bias of a\nfine-coarse current-steering DAC from the characterised tables, confirms\nthem by Monte Carlo and writes the configuration to OUT."
+    variable table {
+        bits    {} required {resolution in bits, which must equal -fine plus -coarse (at most 14)}
+        fine    {} required {binary fine bits, 1 or more}
+        coarse  {} required {thermometer coarse bits, 1 or more}
+        iunit   {} required {unit current in A, an SI prefix may follow (20n)}
+        dnl     {} required {DNL limit in LSB}
+        sigma   {} required {k of the carry rule sigma_carry <= DNL/k, and the block yield target in sigma}
+        out     {} {required untyped} {configuration file to write, named after the block (cfg/trim8.tcl)}
+        inl     1 {} {INL limit in LSB, end-point line}
+        span    0.6 {} {full-scale span in V, which sets R1}
+        samples 40 {} {Monte Carlo samples that sign-off runs at each corner}
+        yield   0.9 {} {probability that every sample at every corner passes}
+        corners {tt ss ff ss_hot} {} {corners by name, as the limits file defines them}
+        limits  signoff/trim8.limits.toml {} {locked limits file that defines the corners}
+        data    data/sky130 {} {folder of the characterised tables}
+        seed    5 {} {seed of the behavioural Monte Carlo and base seed of the confirmation decks}
+        draws   50000 {} {DACs drawn by the behavioural Monte Carlo, 1000 or more}
+        pairs   1000 {} {unit cell and resistor pairs of the confirmation at each corner, 10 or more}
+        load    1p {} {output load in F of the noise estimate}
+        cvb     10p {} {VB line capacitance in F of the bias and the noise estimate, 0 for none}
+        jobs    {} untyped {ngspice runs side by side, one thread each (default the number of cores)}
+        work    build/size untyped {folder of the run folders}
+    }
 }
 
 # Run the command line; returns the written path
@@ -54,10 +80,8 @@ proc ::avert::size::si {name text} {
 
 # Read and check the options into a job dict
 proc ::avert::size::options {arguments} {
-    lassign [::avert::options::parse $arguments {bits "" fine "" coarse "" iunit "" dnl "" sigma ""
-        out "" inl 1 span 0.6 samples 40 yield 0.9 corners {tt ss ff ss_hot} data data/sky130
-        seed 5 draws 50000 pairs 1000 load 1p cvb 10p limits signoff/trim8.limits.toml
-        jobs "" work build/size} {jobs work out} {bits fine coarse iunit dnl sigma out}] given typed
+    variable table
+    lassign [::avert::options::parse $arguments $table] given typed
     array set option $given
 
     # Bits
@@ -126,7 +150,7 @@ proc ::avert::size::options {arguments} {
     if {![regexp {^[a-z][a-z0-9_]*$} $block]} {
         error "-out $out: the file name must be a lower-case block name such as trim8.tcl"
     }
-    writable [file dirname $out]
+    ::avert::files::writable [file dirname $out] "-out folder [file dirname $out]"
 
     # Workers
     set jobs $option(jobs)
@@ -157,21 +181,6 @@ proc ::avert::size::options {arguments} {
                 draws $option(draws) pairs $option(pairs) load $load cvb $cvb data $option(data) \
                 out $out block $block jobs $jobs work $option(work) \
                 command "avert size$typed"]
-}
-
-# Fail early when the output folder can't take a file
-proc ::avert::size::writable {folder} {
-    set probe $folder
-    while {![file exists $probe]} {
-        set parent [file dirname $probe]
-        if {$parent eq $probe} {
-            break
-        }
-        set probe $parent
-    }
-    if {![file isdirectory $probe] || ![file writable $probe]} {
-        error "-out folder $folder can't be written"
-    }
 }
 
 proc ::avert::size::say {text} {

@@ -2,30 +2,86 @@
 
 avert-dnl sizes, draws and checks fine-coarse current-steering trim DACs on the SKY130 open PDK. Its tool, `avert`, is a Tcl program that runs under tclsh and drives ngspice, xschem and Magic. The first block is trim8, an 8-bit trim DAC at 1.8 V built from 38 unit current cells (source, cascode and two steering switches) in a ring of dummies, a ladder of unit res_xhigh_po resistors, a bias block and a thermometer decoder of sky130_fd_sc_hd cells (doc/schematic.rst).
 
+## Set-up
+
+The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the path. On a fresh Debian machine that has these, two commands set it up, the first as root:
+
+    apt-get install -y tcl tcllib make patch rsync gnuplot-nox time
+    export PDK_ROOT=/opt/pdk
+
+`avert` is not installed anywhere. You run it as `./avert` from the project's root folder, where every default path of its options starts.
+
+## Main job and tests
+
+    make signoff CONFIG=trim8
+    make test
+
+`make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, emits the views again into build/emit for the rebuilt comparison, and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 14 min 4 s of wall time on a clean clone of commit 720c091 with an empty build folder. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests (about 5 minutes on this machine) and prints each test file's results, the listed misses of tests/misses among them.
+
+`bash .ci/run` does all of it on a clean clone: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again into build/data (`make data DATA=build/data/sky130`), sizes trim8 again into build/cfg (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+
+## Example session
+
+Each command below is small enough to finish in seconds, and each writes under build/ only. The output is cut where `...` stands.
+
+```
+$ ./avert help
+usage: avert COMMAND ?option value ...?
+
+Run avert from the project's root folder as ./avert. Commands:
+  characterise  measure a kit device into gm/ID, mismatch and fit tables
+  size          size a DAC from the tables and write its configuration
+  emit          write the schematics and layouts of a configuration
+...
+$ ./avert characterise -device res_xhigh_po -W {0.69 1.41} -L {10 40} -mc 20 -seed 9 -corners tt
+avert characterise: res_xhigh_po at tt, 5 decks on 8 workers in build/characterise/res_xhigh_po
+avert characterise: [1/5] res_xhigh_po tt resistance: 0.16 s cpu, 18 MB
+...
+avert characterise: wrote build/data/sky130/res_xhigh_po/resistance_tt.txt
+avert characterise: wrote build/data/sky130/res_xhigh_po/mismatch_tt.txt
+avert characterise: wrote build/data/sky130/res_xhigh_po/fit_tt.txt
+$ ./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -corners tt -samples 2 -draws 1000 -pairs 10 -out build/cfg/trim8.tcl
+avert size: trim8: 8 bits (3 fine, 5 coarse), 38 units of 2e-08 A, span 0.6 V, LSB 2.3529 mV, R1 117.65 kOhm
+...
+avert size: done in 3.7 s wall, ngspice CPU 0.5 s in the confirmation decks
+avert size: wrote build/cfg/trim8.tcl
+$ ./avert emit -config build/cfg/trim8.tcl -xschem build/views/xschem -magic build/views/magic
+avert emit: build/cfg/trim8.tcl (block trim8)
+avert emit: wrote build/views/xschem/trim8_res.sch
+...
+avert emit: wrote build/views/magic/trim8_unit.tcl
+avert emit: wrote build/views/magic/trim8_res.tcl
+...
+$ make plots
+tclsh lib/avert/plots.tcl data/sky130 build/plots
+plots: wrote build/plots/gmid_nfet_01v8_tt.svg (15 curves)
+...
+```
+
+| Command | Time on this machine | Writes |
+|---|---|---|
+| `./avert help` | 0.1 s | nothing |
+| `./avert characterise ...` | 0.6 s | tables in build/data/sky130/DEVICE (the default -out), run folders in build/characterise/DEVICE |
+| `./avert size ...` | 3.8 s | the configuration given by -out, run folders in build/size |
+| `./avert emit ...` | 0.1 s | the folders given by -xschem and -magic |
+| `make plots` | 0.7 s | SVG plots of the committed tables in build/plots |
+
+The real jobs take longer: `make data` characterises the three devices at four corners with the project's lists in about a minute, and `make size` sizes trim8 with 50000 draws and 1000 pairs a corner in about three minutes. Both rewrite committed files (data/sky130 and cfg/trim8.tcl). `avert characterise` refuses to overwrite a table that another command line wrote, unless you give -force. `tests/readme.test` runs the session above exactly as written here.
+
 ## Commands
 
 | Command | What it does | State |
 |---|---|---|
-| `avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under data/sky130/ (doc/characterise.rst) | built |
-| `avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst) and writes the configuration (doc/size.rst) | built |
-| `avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit and trim8_res | schematics built, other layouts open |
+| `./avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under build/data/sky130/ (doc/characterise.rst) | built |
+| `./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst) and writes the configuration (doc/size.rst) | built |
+| `./avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit and trim8_res | schematics built, other layouts open |
 | `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off, with the unit, bias and linearity benches (doc/linearity.rst) | built |
 
-`make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
+`./avert help`, `./avert COMMAND -help` and `./avert COMMAND --help` print a command's options with their defaults. `make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables in data/sky130. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the committed views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
 
-## Set-up on a fresh machine
+## Viewing the results
 
-The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic, Netgen and KLayout on the path. It also needs `signoff`, the sign-off tool, which the project uses as it is installed. Only the last line of `signoff run`, when it reads SIGNOFF PASS, means that a block is signed off. SIGNOFF OPEN means that every failure is an open item of signoff/pending.
-
-Run the main job:
-
-    make signoff CONFIG=trim8
-
-Run the tests:
-
-    make test
-
-`bash .ci/run` does both on a clean clone. It installs the Debian packages it needs (tcl, tcllib, make, patch, rsync, gnuplot-nox, time), gives xschem a $HOME/.xschem folder, draws the characterisation plots (`make plots`, SVG under build/plots), builds every netlist and layout from source, characterises the devices again into build/data (`make data DATA=build/data/sky130`), sizes trim8 again into build/cfg (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+doc/schematic.rst (Viewing the results) gives the commands that open the schematics in xschem and the layouts in Magic and KLayout. doc/characterise.rst links the plots that `make plots` draws.
 
 ## Tools
 
@@ -40,9 +96,10 @@ Every tool that the specification names is served on this machine (ngspice 45, x
 | cfg/ | configurations |
 | data/sky130/ | characterised tables, written by `make data`, committed |
 | xschem/trim8/, magic/trim8/ | emitted views, committed |
+| xschem/xschemrc | the xschem set-up that finds the kit's and the project's symbols |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | trim8.toml, the locked trim8.limits.toml and pending |
-| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (patches) |
-| doc/ | the design review table and design notes |
+| tests/ | tcltest files, tests/cases (own inputs), tests/faults (patches), tests/misses (listed misses) |
+| doc/ | the design review table and the design guides |
 
-GDS, .mag files, netlists and extraction output are written under build/ and never committed.
+GDS, .mag files, netlists, plots and extraction output are written under build/ and never committed.
