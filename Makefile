@@ -1,6 +1,9 @@
 # avert-dnl build
 
 CONFIG ?= trim8
+ifeq ($(wildcard cfg/$(CONFIG).tcl),)
+$(error The configuration cfg/$(CONFIG).tcl does not exist. The configurations are: $(patsubst cfg/%.tcl,%,$(wildcard cfg/*.tcl)))
+endif
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; point it at the folder that holds sky130A)
 endif
@@ -22,7 +25,7 @@ RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
 SIZE_trim8 := -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3
 SIZE := ./avert size $(SIZE_$(CONFIG)) -data $(DATA) -jobs $(JOBS)
 
-.PHONY: all test emit emit-check netlist gds data data-check size size-check plots signoff clean
+.PHONY: all test emit emit-check netlist gds data data-check size size-check plots schematic signoff clean
 
 all: netlist gds
 
@@ -64,6 +67,11 @@ size-check:
 # Draw the characterisation plots
 plots:
 	tclsh lib/avert/plots.tcl $(DATA) build/plots
+
+# Open the top schematic in xschem
+schematic:
+	mkdir -p $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc xschem/$(CONFIG)/$(CONFIG).sch
 
 netlist: $(NETLISTS)
 

@@ -114,11 +114,15 @@ dead at its operating point too reads the stop time. The deck integrates
 with the gear method, because the trapezoidal rule rings the capacitor
 currents by 0.5 nA from one point to the next after settling.
 
+The bench is the bias bench of signoff/trim8.toml, whose rows bias_vcas,
+bias_current and bias_startup judge V_CAS, the supply current and start_us.
+trim8_bias has no layout, so signoff runs the bench on the schematic netlist,
+and the three rows stand in signoff/pending as open items of the layout.
+
 The figures below are from ``tclsh tests/bias.test``, which runs the bench
-on the schematic netlist as signoff does. ``signoff sim
-signoff/trim8.toml bias --corner C --schematic`` gives the same figures
-once the bench is in signoff/trim8.toml. One run takes 1.1 s (ff) to 5.7 s
-(ss) of ngspice CPU time.
+on the schematic netlist as signoff does. ``signoff sim signoff/trim8.toml
+bias --corner C --schematic`` gives the same figures at each of the four
+corners. One run takes 1.1 s (ff) to 5.7 s (ss) of ngspice CPU time.
 
 ======  =========  =======  ===========  ========  ==============  =============
 Corner  V_CAS (V)  VB (mV)  Supply (µA)  start_us  vcas_start_us   Hand model
@@ -200,7 +204,7 @@ the capacitor buys.
 The noise row is a stretch row that every value misses. 5 pF would save
 743 µm² and 11 µs of start-up at tt (37.25 µs from benches/bias.sp with
 the capacitor netlisted as four devices) for 43 µV more of the estimate. Note
-that the estimate still models the VB line as one replica at I_U behind
+that the estimate models the VB line as one replica at I_U behind
 the capacitor and leaves out R_B and the M = 10 reference.
 
 Checks

@@ -10,8 +10,10 @@ the mismatch of resistor pairs.
 
 You run it from the project's root::
 
-    avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7
+    ./avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7
 
+This writes the tables under build/data/sky130/nfet_01v8.
+``./avert characterise -help`` lists every option with its default.
 ``make data`` characterises all three devices with the project's standard
 lists and rewrites the committed tables under data/sky130. CI runs it again
 into build/data and signoff's rebuilt check compares the two copies byte for
@@ -57,8 +59,11 @@ Options
      - signoff/trim8.limits.toml
      - the locked limits file that defines the corners
    * - ``-out``
-     - data/sky130
+     - build/data/sky130
      - tables go to OUT/DEVICE/
+   * - ``-force``
+     - off
+     - overwrite tables that another command line wrote
    * - ``-jobs``
      - the number of cores
      - ngspice runs side by side, one thread each
@@ -71,9 +76,19 @@ longest model bin (20 um for both nfet_01v8 and pfet_01v8) are drawn as series
 stacks of equal devices, and every part must fall on the 0.005 um grid. The
 tables give the stack count of each geometry.
 
-Bad input stops the command before any deck runs. A deck that fails or prints
-no value stops it after the runs. In both cases no table is written, and the
-message names the deck and its log. Every finished deck prints one line with
+Bad input stops the command before any deck runs, and nothing is written,
+run folders included. This covers an -out or -work folder that can't be
+written, and W and L lists that give fewer than three geometries or only one
+width (within ``-area`` where it is given), because the fit needs both. A
+deck that fails or prints no value stops the command after the runs. Then no
+table is written, and the message names the deck and its log.
+
+Every table begins with the command line that wrote it, without -out, -jobs,
+-work and -force. A run that would overwrite a table with another command
+line in its first line, or with none, is refused unless you give -force. Only
+the tables that the run would write are compared, so ``make data`` can write
+its three command lines into one folder, and running the same command line
+again is never refused. Every finished deck prints one line with
 its CPU time and peak memory.
 
 How the decks are built
@@ -106,8 +121,9 @@ way R1 sits in the DAC. A mismatch deck holds pairs of equal resistors.
 Tables
 ------
 
-Each device gets one set of files a corner under data/sky130/DEVICE/. The
-first line names the command, the second is the header row.
+Each device gets one set of files a corner under OUT/DEVICE/, which is
+data/sky130/DEVICE/ for the committed tables. The first line names the
+command, the second is the header row.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +258,52 @@ the kit's mismatch moves only the threshold. The pfet's width term is near
 zero, because the kit applies no width factor to pfet_01v8 mismatch. The
 corners agree closely, because every corner uses the same seeds and the
 mismatch does not depend on the corner.
+
+Plots
+-----
+
+``make plots`` draws the tables under data/sky130 as SVG figures into
+build/plots, with gnuplot (Debian package gnuplot-nox). The figures are not
+committed, so the links below work once you have run ``make plots``. A
+gm/ID figure has one curve for each length (by colour) and width (by dash).
+A sigma figure shows the measured single-device sigma, coloured by width,
+with the fitted curve of each width for a transistor and the one fitted line
+for the resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_hot
+   * - nfet_01v8 gm/ID against I_D/W
+     - `tt <../build/plots/gmid_nfet_01v8_tt.svg>`__
+     - `ss <../build/plots/gmid_nfet_01v8_ss.svg>`__
+     - `ff <../build/plots/gmid_nfet_01v8_ff.svg>`__
+     - `ss_hot <../build/plots/gmid_nfet_01v8_ss_hot.svg>`__
+   * - nfet_01v8 sigma(V_T) against 1/sqrt(W L)
+     - `tt <../build/plots/pelgrom_nfet_01v8_tt.svg>`__
+     - `ss <../build/plots/pelgrom_nfet_01v8_ss.svg>`__
+     - `ff <../build/plots/pelgrom_nfet_01v8_ff.svg>`__
+     - `ss_hot <../build/plots/pelgrom_nfet_01v8_ss_hot.svg>`__
+   * - pfet_01v8 gm/ID against I_D/W
+     - `tt <../build/plots/gmid_pfet_01v8_tt.svg>`__
+     - `ss <../build/plots/gmid_pfet_01v8_ss.svg>`__
+     - `ff <../build/plots/gmid_pfet_01v8_ff.svg>`__
+     - `ss_hot <../build/plots/gmid_pfet_01v8_ss_hot.svg>`__
+   * - pfet_01v8 sigma(V_T) against 1/sqrt(W L)
+     - `tt <../build/plots/pelgrom_pfet_01v8_tt.svg>`__
+     - `ss <../build/plots/pelgrom_pfet_01v8_ss.svg>`__
+     - `ff <../build/plots/pelgrom_pfet_01v8_ff.svg>`__
+     - `ss_hot <../build/plots/pelgrom_pfet_01v8_ss_hot.svg>`__
+   * - res_xhigh_po sigma(R/R) against 1/sqrt(W L)
+     - `tt <../build/plots/pelgrom_res_xhigh_po_tt.svg>`__
+     - `ss <../build/plots/pelgrom_res_xhigh_po_ss.svg>`__
+     - `ff <../build/plots/pelgrom_res_xhigh_po_ff.svg>`__
+     - `ss_hot <../build/plots/pelgrom_res_xhigh_po_ss_hot.svg>`__
 
 Checks of the tables
 --------------------

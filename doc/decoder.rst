@@ -66,7 +66,9 @@ Total      68                            240
 =========  =====  =====================  ===========
 
 The schematic holds no tap cells (sky130_fd_sc_hd__tapvpwrvgnd_1), because
-they contain no devices. The layout adds them.
+they contain no devices. The layout must place them within reach of every
+cell, because a lone sky130_fd_sc_hd cell shows tap faults in Magic's full
+DRC.
 
 Test
 ----

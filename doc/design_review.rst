@@ -1,15 +1,14 @@
 Design review
 =============
 
-The plan of avert-dnl was reviewed before the first cell was drawn, and the
-work on characterise, size, the trim8 schematic and the noise benches was
-reviewed again before it was handed out (rows R10 to R14), as was the
-work on the linearity bench repair, the new-user repair and the sub-cell
-layouts (rows R15 to R23). This table
-holds the project's answer to each finding: the case that fails, how serious it
-is, the fix in the design or the reason for none, and the test or sign-off run
-that covers it. A covering part that is not built yet is named as such, and its
-test arrives with that part. The open parts stand as rows of signoff/pending.
+Each row of this table is a finding against the design of avert-dnl. Rows
+R1 to R9 concern the plan, rows R10 to R14 characterise, size, the trim8
+schematic and the noise benches, and rows R15 to R23 the linearity bench, the
+new-user repair and the sub-cell layouts. A row gives the case that fails, how
+serious it is, the fix in the design or the reason for none, and the test or
+sign-off run that covers it. A covering part that is not built yet is named as
+such, and its test arrives with that part. The open parts stand as rows of
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +69,7 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - The spec faults name dnl_systematic, span or supply, which run
        without mismatch at four corners.
      - Not built yet: the four planted faults (pending rows
-       avert:fault:*), whose times signoff writes to report.json.
+       ``avert:fault:*``), whose times signoff writes to report.json.
    * - R5
      - The sigma of 40 samples has 11.3 % standard error. A perfect
        prediction misses the 0.75 to 1.25 window at one corner 2.6 % of
@@ -228,14 +227,24 @@ test arrives with that part. The open parts stand as rows of signoff/pending.
      - minor
      - The new-user repair leaves the bench alone, and the ladder, bias
        and decoder layouts follow the array layout.
-     - The order of the issues. The bench repair is done.
+     - The order of the work. The bench repair landed first, and the
+       new-user repair changed neither lib/avert/linearity.tcl nor
+       doc/linearity.rst. Not built yet: the array layout with the shared
+       layout package, then the ladder, bias and decoder layouts.
    * - R20
      - ``make data`` writes three command lines into one folder, so a
        refusal of any folder that holds other tables stops its second
        command.
      - minor
-     - The refusal compares only the tables that the run would overwrite.
-     - Not built yet: the new-user repair.
+     - The refusal compares only the tables that the run would overwrite,
+       and the command line that a table records leaves out -out, -jobs,
+       -work and -force.
+     - characterise-7.6 runs ``make data`` twice into one empty folder and
+       gets all three devices both times. characterise-7.4 refuses another
+       seed over the same tables and leaves them unchanged, accepts the same
+       command line with other -jobs and -work, lets another corner write
+       beside them, and overwrites with -force. characterise-7.5 refuses a
+       table whose first line names no command line.
    * - R21
      - A plateau check of the supply current against the 8 uA row would
        void a run instead of measuring it, so a supply fault would be an

@@ -134,9 +134,86 @@ Symbol
 xschem/trim8/trim8.sym is the symbol view of the block. Inputs D0 to D7
 are on the left and OUT, VDD and VSS on the right. To use it, add
 xschem/trim8 to XSCHEM_LIBRARY_PATH in your xschemrc and place trim8.sym
-beside the kit's symbols. The netlister then descends into trim8.sch and
-its subcells. tests/schematic.test places it with a MIM capacitor in a
+beside the kit's symbols. Starting xschem with xschem/xschemrc, as under
+Viewing the results, adds the folder for you. The netlister then descends
+into trim8.sch and its subcells. tests/schematic.test places it with a MIM capacitor in a
 user's schematic (tests/cases/symbol/user.sch) and checks the netlist.
 
 Every cell has a symbol of the same form, because xschem netlists a
 hierarchy through the symbols of its subcells.
+
+Viewing the results
+-------------------
+
+xschem/xschemrc loads the kit's xschemrc from $PDK_ROOT and adds the folder
+xschem/trim8 to XSCHEM_LIBRARY_PATH. It finds that folder from its own place,
+so xschem can start from any working folder. With the kit's xschemrc alone
+the project's symbols are not found, and a netlist of trim8 reports "Symbol
+not found: trim8_decoder.sym". xschem also needs the folder ~/.xschem,
+because some runs without it exit with no netlist. In the commands below,
+ROOT stands for the project's root folder.
+
+You open the top schematic from the project's root with::
+
+    make schematic
+
+or from any folder with::
+
+    mkdir -p ~/.xschem
+    xschem --rcfile ROOT/xschem/xschemrc ROOT/xschem/trim8/trim8.sch
+
+To write a netlist without a window, you run::
+
+    xschem -n -s -q -x -r -o OUTDIR --rcfile ROOT/xschem/xschemrc ROOT/xschem/trim8/trim8.sch
+
+This writes OUTDIR/trim8.spice with every subcell as a subckt. Keep ``-r``,
+because without it the messages of a batch run are lost. A missing symbol
+shows as "Symbol not found" in the messages and as "IS MISSING" in the
+netlist, and xschem then exits with a non-zero code. schematic-4.1 in
+tests/schematic.test runs this command from a scratch folder outside the
+project and fails on either message. Note that ``make netlist`` writes the
+LVS form instead, with the top cell as a subckt with its ports, through
+lib/avert/xschem_netlist.sh, and that signoff reads that netlist.
+
+``make gds`` writes the Magic views into build/mag and the GDS files into
+build/gds, for trim8_unit and trim8_res, the cells that have a layout. You
+open a cell in Magic with the kit's technology from the project's root
+with::
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/mag/trim8_unit.mag
+
+and in KLayout with the kit's technology and layer colours with::
+
+    klayout -nn $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyt \
+        -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/trim8_unit.gds
+
+Without a display, Magic reads its commands from standard input. This prints
+the bounding box of the cell in µm::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+        build/mag/trim8_unit.mag <<'EOF'
+    select top cell
+    units microns
+    puts [box values]
+    quit -noprompt
+    EOF
+
+``make plots`` draws the characterisation figures from the tables under
+data/sky130 into build/plots as SVG files, which a web browser opens. The
+gnuplot script (.gp) and data (.dat) of each figure lie beside it, and
+``make plots DATA=FOLDER`` draws the tables of another folder. The figures
+need gnuplot and are not committed.
+
+========================================  =====================================================
+File                                      Figure
+========================================  =====================================================
+gmid_nfet_01v8_CORNER.svg,                gm/ID against I_D/W, a curve for each length and
+gmid_pfet_01v8_CORNER.svg                 width
+pelgrom_nfet_01v8_CORNER.svg,             single-device sigma(V_T) against 1/sqrt(W L),
+pelgrom_pfet_01v8_CORNER.svg              measured by width and fitted for each width
+pelgrom_res_xhigh_po_CORNER.svg           single-device sigma(R/R) against 1/sqrt(W L),
+                                          measured by width and the fitted line
+========================================  =====================================================
+
+CORNER is tt, ss, ff or ss_hot, which gives 20 figures. The Device
+characterisation guide links each of them under Plots.

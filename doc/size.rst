@@ -8,7 +8,7 @@ the major-carry budget of the thesis "Sampling Time Error Calibration for
 Time-Interleaved ADCs" (Section 5-5-3) and adds a yield rule for the whole
 block. You run it from the project's root::
 
-    avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl
+    ./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl
 
 ``make size`` runs the same command for trim8. CI runs it again into
 build/cfg, and signoff's rebuilt check compares that copy with the committed
@@ -158,16 +158,16 @@ cfg/trim8.tcl. Each DAC must pass with probability 0.99934
 (0.9^(1/160)), which is above the 0.99730 of a 3 sigma block target. The
 thesis rule allows sigma_carry = 0.5/3 = 0.1667 LSB.
 
-========  ============  ===========  ===========  ===================================
-Resistor  sigma_R       sigma_u,     sigma_u,     Outcome
-(µm)      (fit, worst)  thesis rule  yield rule
-========  ============  ===========  ===========  ===================================
-0.35/15.99  1.951 %     1.267 %      0.356 %      no source in the tables reaches it
-0.69/37.33  0.910 %     1.847 %      1.115 %      0.75/44.79 source, 1483 µm²
-1.41/79.69  0.435 %     1.949 %      1.149 %      0.70/44.835 source, 2092 µm²
-2.85        skipped                               8 resistors alone 3749 µm²
-5.73        skipped                               8 resistors alone 15310 µm²
-========  ============  ===========  ===========  ===================================
+==========  ============  ===========  ===========  ===================================
+Resistor    sigma_R       sigma_u,     sigma_u,     Outcome
+(µm)        (fit, worst)  thesis rule  yield rule
+==========  ============  ===========  ===========  ===================================
+0.35/15.99  1.951 %       1.267 %      0.356 %      no source in the tables reaches it
+0.69/37.33  0.910 %       1.847 %      1.115 %      0.75/44.79 source, 1483 µm²
+1.41/79.69  0.435 %       1.949 %      1.149 %      0.70/44.835 source, 2092 µm²
+2.85        skipped                                 8 resistors alone 3749 µm²
+5.73        skipped                                 8 resistors alone 15310 µm²
+==========  ============  ===========  ===========  ===================================
 
 The 0.69 µm resistor wins. The first confirmation of the 0.75/44.79 µm
 source gave a worst sigma_u of 1.134 % against 1.115 % by the fit, and a
@@ -217,7 +217,7 @@ The noise estimate at tt and full scale is 178 µV from the units
 trim11
 ------
 
-The later 11-bit configuration has 7 fine and 255 coarse units. At 20 nA
+The 11-bit configuration trim11 has 7 fine and 255 coarse units. At 20 nA
 its R1 is 14.66 kΩ, which the 0.35, 0.69 and 1.41 µm resistors reach only
 below the shortest characterised length of 10 µm, so size skips them. With
 the INL limit of 1 LSB, the INL of 255 coarse units asks for sigma_u of
@@ -227,7 +227,7 @@ the command stops with "no split of the carry budget can be met inside the
 characterised range". The thesis treats the INL of this DAC as unimportant,
 and with ``-inl 4`` the command runs::
 
-    avert size -bits 11 -fine 3 -coarse 8 -iunit 20n -dnl 0.5 -sigma 3 -inl 4 -out build/trim11/trim11.tcl
+    ./avert size -bits 11 -fine 3 -coarse 8 -iunit 20n -dnl 0.5 -sigma 3 -inl 4 -out build/trim11/trim11.tcl
 
 ======================  ===============================================
 Quantity                Value
@@ -244,23 +244,22 @@ Noise estimate          240 µV rms at tt
 
 As for trim8, the first confirmation (0.68/44.85 µm) fell short of the
 yield target (0.880) and the second round chose the source above (0.923).
-That configuration is not committed, because trim11 has no limits file
-yet.
+The configuration is not committed, because trim11 has no limits file.
 
 Cost
 ----
 
-``make size`` took 133 s of wall time on 8 cores, with 6.7 min of user
-and 1.1 min of system CPU time. The 96 confirmation decks of the two rounds
+``make size`` without the bias step took 133 s of wall time on 8 cores,
+with 6.7 min of user and 1.1 min of system CPU time. The 96 confirmation decks of the two rounds
 (10 unit cell decks of 100 pairs, 1000 kit devices each, and 2 resistor
 decks of 500 pairs at each corner) used 398 s of ngspice CPU time, the
 largest 0.78 GB. Each behavioural Monte Carlo run of 50000 DACs took 12.9 s
 (timed alone, ``avert::yield::draws 3 5 0.0091 50000 5 0.5 1.0``). The trim11
 run took 326 s of wall time with 4 workers, and its Monte Carlo of 262 units
-took 14.1 s for 10000 DACs, so about 70 s for 50000. The bias step, which
-came later, adds about 1.5 s (one replica operating point, a capacitor probe
-and the check at four corners). With it, ``make size JOBS=3`` took 354 s of
-wall time and 11.8 min of CPU time on a machine that other runs were sharing.
+took 14.1 s for 10000 DACs, so about 70 s for 50000. The bias step adds
+about 1.5 s (one replica operating point, a capacitor probe and the check at
+four corners). ``make size JOBS=3`` with the bias step took 354 s of wall
+time and 11.8 min of CPU time on a machine that other runs were sharing.
 
 CI runs the tests (1.5 min of CPU time for ``make test``), ``make data``
 (3.6 min) and ``make size-check`` (7.8 min, as ``make size`` above), about

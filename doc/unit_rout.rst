@@ -97,10 +97,21 @@ must stay saturated at every corner. In weak inversion that takes a few
 thermal voltages, and the output resistance keeps rising with the source
 drain voltage. The tables give the worst corner of each figure from
 ``signoff sim signoff/trim8.toml unit --corner C --schematic --at vcas=V`` at
-the four corners.
+the four corners, with the unit of each table in
+build/netlist/trim8_unit.spice. To make that netlist, you copy cfg/trim8.tcl
+with the source keys changed, emit the copy with ``avert emit`` into a scratch
+folder and netlist its trim8_unit.sch with lib/avert/xschem_netlist.sh into
+build/netlist. ``make -B netlist`` restores the committed netlist afterwards.
 
-The first table is for the single 2.2/20 source of the hand configuration
-that cfg/trim8.tcl held before ``avert size`` wrote it.
+The figures of both tables, and those of the other cascodes below, come from
+a version of the bench whose reference was an ideal 20 nA source with a
+nodeset of 0.5 V on VB. The behavioural reference of benches/unit.sp gives
+the same figures to the digits shown, except the least output resistance
+from 0.75 V up, which differs by at most 0.07 % (44411 GΩ against 44440 GΩ
+for the stack at 1.0 V), and the 1.0/8.0 cascode.
+
+The first table is for the single 2.2/20 source of the hand design in the
+architecture (src_w 2.2, src_l 20, src_stack 1).
 
 =======  =============  =================  ===============  ===============
 V_CAS    least vsrc_mv  least headroom_mv  most iu_na       least rout_gohm
@@ -120,10 +131,7 @@ output resistance while the replica headroom falls to 84 mV at ss_hot.
 
 The second table is for a stack of three 0.75/15 µm parts, close to the
 committed 0.79/44.925 µm, with the 1.0/4.0 cascode and the 0.42/0.5 switches
-unchanged. Its configuration was the hand configuration with src_w 0.75,
-src_l 45 and src_stack 3, emitted into build/scratch and netlisted into
-build/netlist, and the table was made with the nodeset bench of the first
-table.
+unchanged (src_w 0.75, src_l 45, src_stack 3).
 
 =======  =============  =================  ===============  ===============
 V_CAS    least vsrc_mv  least headroom_mv  most iu_na       least rout_gohm
@@ -153,7 +161,8 @@ The cascode can stay at 1.0/4.0. The same command on the stack of three with
 only the cascode changed shows that a 2.0/4.0 cascode raises the least
 output resistance at 0.8 V to 24.0 TΩ (ss) but adds nothing at 0.9 V
 (38.8 TΩ at ff), and it takes 25 mV from the replica headroom. A 1.0/8.0
-cascode lowers the least output resistance at 0.9 V to 27.4 TΩ (ff).
+cascode lowers the least output resistance at 0.9 V to 27.4 TΩ (ff), or to
+27.0 TΩ (ss_hot) with the behavioural reference.
 
 Output resistance limit
 -----------------------

@@ -236,7 +236,7 @@ test cli-4.5 {every option that the documents name is in its command's table} -b
     dict for {command options} $named {
         set names [option_names $command]
         foreach option [lsort -unique $options] {
-            if {[string range $option 1 end] ni $names} {
+            if {[string range $option 1 end] ni [concat $names help]} {
                 lappend unknown "$command $option"
             }
         }

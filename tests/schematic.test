@@ -346,4 +346,68 @@ test schematic-3.8 {an array without bits fails} -body {
     ::avert::schematic::text trim8_array [dict remove $trim8 bits] $header
 } -returnCodes error -result {schematic of trim8_array needs parameter bits}
 
+# Netlist the committed trim8 from a scratch folder outside the repository
+# Return the exit code, xschem's complaints, whether a netlist with the
+# subcells was written and whether the folder lies inside the project.
+proc netlist_outside {rcfile} {
+    global root
+    set folder [exec mktemp -d]
+    set here [pwd]
+    try {
+        file mkdir [file join $folder home .xschem]
+        cd $folder
+        progress "netlisting trim8 in $folder with --rcfile $rcfile"
+        set code [catch {exec env HOME=[file join $folder home] xschem -n -s -q -x -r \
+            -o [file join $folder out] --rcfile $rcfile [file join $root xschem trim8 trim8.sch] \
+            </dev/null 2>@1} log]
+        set text ""
+        set path [file join $folder out trim8.spice]
+        if {[file exists $path]} {
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+        }
+    } finally {
+        cd $here
+        file delete -force $folder
+    }
+    set complaints [regexp -all -inline -line {^.*(?:Symbol not found|IS MISSING).*$} "$log\n$text"]
+    set written [expr {[regexp -line {^\.subckt trim8_decoder } $text] && [regexp -line {^xdec } $text]}]
+    return [list $code $complaints $written [string match [file join $root *] $folder]]
+}
+
+test schematic-4.1 {the project's xschemrc netlists trim8 from outside the repository} -body {
+    netlist_outside [file join $root xschem xschemrc]
+} -result {0 {} 1 0}
+
+test schematic-4.2 {a wrong rc file path writes no netlist} -body {
+    lassign [netlist_outside [file join $root xschem no_such_xschemrc]] code complaints written
+    list [expr {$code != 0}] $written
+} -result {1 0}
+
+test schematic-4.3 {the kit's xschemrc alone misses the project's symbols} -body {
+    lassign [netlist_outside $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc] code complaints written
+    list [expr {$code != 0}] [expr {[llength $complaints] > 0}]
+} -result {1 1}
+
+test schematic-4.4 {the build's netlister gives the same netlist with HOME empty or unset} -body {
+    global root
+    set folder [exec mktemp -d]
+    set script [file join $root lib avert xschem_netlist.sh]
+    set schematic [file join $root xschem trim8 trim8_unit.sch]
+    set texts {}
+    try {
+        foreach {name environment} {set {} empty {HOME=} unset {-u HOME}} {
+            progress "netlisting trim8_unit with HOME $name"
+            exec env {*}$environment sh $script $schematic [file join $folder $name] 2>@1
+            set channel [open [file join $folder $name trim8_unit.spice]]
+            lappend texts [read $channel]
+            close $channel
+        }
+    } finally {
+        file delete -force $folder
+    }
+    list [llength $texts] [expr {[lindex $texts 0] eq [lindex $texts 1]}] [expr {[lindex $texts 0] eq [lindex $texts 2]}]
+} -result {3 1 1}
+
 cleanupTests

@@ -16,7 +16,6 @@ netlist=$outdir/$cell.spice
 # Check the inputs and tools
 [ -f "$schematic" ] || fail "$schematic does not exist"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-[ -n "${HOME:-}" ] || fail "HOME is not set"
 rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || fail "$rcfile does not exist"
 command -v xschem >/dev/null 2>&1 || fail "xschem is not on PATH"
@@ -26,9 +25,14 @@ command -v xschem >/dev/null 2>&1 || fail "xschem is not on PATH"
 # pick the same name, and it fails while creating a missing ~/.xschem that
 # another run is creating too. Give every run its own scratch folder and make
 # ~/.xschem beforehand.
-mkdir -p "$outdir" "$HOME/.xschem" || fail "can't create $outdir or $HOME/.xschem"
+mkdir -p "$outdir" || fail "can't create $outdir"
 scratch=$(mktemp -d) || fail "can't create a scratch folder"
 trap 'rm -rf "$scratch"' EXIT
+if [ -z "${HOME:-}" ] || ! mkdir -p "$HOME/.xschem" 2>/dev/null; then
+    # Run xschem in a home of its own when HOME is unset or can't be written
+    export HOME=$scratch/home
+    mkdir -p "$HOME/.xschem" || fail "can't create $HOME/.xschem"
+fi
 rm -f "$netlist"
 draft=$scratch/$cell.spice
 

@@ -16,9 +16,9 @@ The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic,
     make signoff CONFIG=trim8
     make test
 
-`make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, emits the views again into build/emit for the rebuilt comparison, and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 14 min 4 s of wall time on a clean clone of commit 720c091 with an empty build folder. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests (about 5 minutes on this machine) and prints each test file's results, the listed misses of tests/misses among them.
+`make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, makes the copies that signoff compares with the committed files (the views emitted again into build/emit, the devices characterised again into build/data and trim8 sized again into build/cfg), and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 5 min 24 s of wall time and 34 CPU minutes on a clean clone of commit 0963830 with an empty HOME, and ended SIGNOFF OPEN. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests (about 5 minutes on this machine) and prints each test file's results, the listed misses of tests/misses among them.
 
-`bash .ci/run` does all of it on a clean clone: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again into build/data (`make data DATA=build/data/sky130`), sizes trim8 again into build/cfg (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+`bash .ci/run` does all of it on a clean clone, one step at a time with the time of each: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again (`make data-check`), sizes trim8 again (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
 
 ## Example session
 
