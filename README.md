@@ -16,7 +16,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic,
     make signoff CONFIG=trim8
     make test
 
-`make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, makes the copies that signoff compares with the committed files (the views emitted again into build/emit, the devices characterised again into build/data and trim8 sized again into build/cfg), and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 5 min 24 s of wall time and 34 CPU minutes on a clean clone of commit 0963830 with an empty HOME, and ended SIGNOFF OPEN. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests (about 5 minutes on this machine) and prints each test file's results, the listed misses of tests/misses among them.
+`make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, makes the copies that signoff compares with the committed files (the views emitted again into build/emit, the devices characterised again into build/data and trim8 sized again into build/cfg), and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 5 min 24 s of wall time and 34 CPU minutes on a clean clone of commit 0963830 with an empty HOME, and ended SIGNOFF OPEN. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests and prints each test file's results, the listed misses of tests/misses among them. It took 345 s of wall time and 6.4 CPU minutes in the CI run of commit bbc4e6d on this machine.
 
 `bash .ci/run` does all of it on a clean clone, one step at a time with the time of each: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again (`make data-check`), sizes trim8 again (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
 
@@ -58,15 +58,17 @@ plots: wrote build/plots/gmid_nfet_01v8_tt.svg (15 curves)
 ...
 ```
 
-| Command | Time on this machine | Writes |
+The times below are of one run of the session on this machine, in a clean clone of commit bbc4e6d.
+
+| Command | Wall time | Writes |
 |---|---|---|
 | `./avert help` | 0.1 s | nothing |
-| `./avert characterise ...` | 0.6 s | tables in build/data/sky130/DEVICE (the default -out), run folders in build/characterise/DEVICE |
-| `./avert size ...` | 3.8 s | the configuration given by -out, run folders in build/size |
+| `./avert characterise ...` | 0.4 s | tables in build/data/sky130/DEVICE (the default -out), run folders in build/characterise/DEVICE |
+| `./avert size ...` | 4.3 s | the configuration given by -out, run folders in build/size |
 | `./avert emit ...` | 0.1 s | the folders given by -xschem and -magic |
 | `make plots` | 0.7 s | SVG plots of the committed tables in build/plots |
 
-The real jobs take longer: `make data` characterises the three devices at four corners with the project's lists in about a minute, and `make size` sizes trim8 with 50000 draws and 1000 pairs a corner in about three minutes. Both rewrite committed files (data/sky130 and cfg/trim8.tcl). `avert characterise` refuses to overwrite a table that another command line wrote, unless you give -force. `tests/readme.test` runs the session above exactly as written here.
+The real jobs take longer. `make data` characterises the three devices at four corners with the project's lists, and `make size` sizes trim8 with 50000 draws and 1000 pairs a corner. Both rewrite committed files (data/sky130 and cfg/trim8.tcl). Their copies into build/ took 22 s (`make data-check`) and 121 s (`make size-check`) of wall time on 8 cores in the CI run of commit bbc4e6d. `avert characterise` refuses to overwrite a table that another command line wrote, unless you give -force. `tests/readme.test` runs the session above exactly as written here.
 
 ## Commands
 
