@@ -95,4 +95,19 @@ test plots-1.5 {a failing gnuplot stops the run} -setup {
     file delete -force [file join [temporaryDirectory] plots-failing]
 } -match glob -result {1 {plots: gnuplot failed on */gmid_nfet_01v8_tt.gp: gnuplot: out of ink}}
 
+test plots-1.6 {the plots are drawn with HOME empty} -body {
+    set out [file join [temporaryDirectory] plots-home-[pid]]
+    file delete -force $out
+    set saved $::env(HOME)
+    set ::env(HOME) ""
+    try {
+        lassign [plots [file join $::root data sky130] $out] status output
+    } finally {
+        set ::env(HOME) $saved
+    }
+    set written [llength [glob -nocomplain -directory $out *.svg]]
+    file delete -force $out
+    list $status $written
+} -result {0 20}
+
 cleanupTests

@@ -274,6 +274,11 @@ proc ::avert::plots::draw {out name script data} {
         close $channel
     }
     file delete $name.svg
+
+    # gnuplot 6 crashes when HOME is set but empty, and runs when it is unset
+    if {[info exists ::env(HOME)] && $::env(HOME) eq ""} {
+        unset ::env(HOME)
+    }
     if {[catch {exec gnuplot $name.gp 2>@1} log]} {
         regsub {\n?child process exited abnormally$} $log {} log
         error "gnuplot failed on [file join $out $name.gp]: $log"
