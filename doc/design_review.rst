@@ -101,12 +101,15 @@ signoff/pending.
      - minor
      - The miss is expected and the row is a stretch row. size will offer a
        noise objective with strong-inversion units and an on-chip filter.
-     - size writes a hand noise estimate into cfg/trim8.tcl: 271 uV rms at
-       tt and full scale for the chosen unit (gm/ID 14.5), of which 178 uV
-       from the units (doc/size.rst). Not built yet: the noise bench (the
-       stretch row is noted by signoff, which takes no pending row for it),
-       the comparison of the estimate with ``.noise`` of the block, and
-       the noise objective of size.
+     - The noise bench gives 227.6 uV at tt and 223.4 to 239.3 uV over
+       the four corners on the schematic (``signoff sim signoff/trim8.toml
+       noise --corner C --schematic``, doc/noise.rst), printed as a
+       stretch row. ``avert size -noise 100u`` searches the source, the
+       mirror ratio, the VB capacitor and a capacitor at OUT within the
+       settling row, finds nothing that meets 100 uV (the quietest design
+       gives 157.7 uV at ss_hot for about 10600 um² more), and writes
+       nothing, so trim8 keeps its sizing (doc/noise.rst, Low-noise
+       sizing). size-9.x and size-10.x hold the study.
    * - R8
      - A bias that does not track R1 would still pass the wide span window
        (0.69 V at ss and 0.51 V at ff), so the span row cannot show it.
@@ -148,18 +151,25 @@ signoff/pending.
      - serious
      - The hand model has unit, bias and resistor terms, with the unit
        noise factor from ``.noise`` of one unit.
-     - size's estimate takes the unit term and the VB line term from
-       ``.noise`` of one unit (0.73 x 2qI a unit at 100 kHz at tt) and
-       adds 4kTR of R1 + R2. Not built yet: the bias block, whose own noise
-       the estimate leaves out, the noise bench with its comparisons, and
-       the size noise study.
+     - size's estimate takes the unit's spectrum (0.73 x 2qI a unit at
+       100 kHz at tt), gm and gate capacitance from ``.noise`` and ``.ac``
+       of one unit, builds the VB line from the bias's mirror and R_B
+       behind the VB capacitor and the unit gates, and adds 4kTR of R1 +
+       R2: 223.8 uV at tt (cfg/trim8.tcl). The noise bench at tt gives
+       227.6 uV, with 180.8 uV from the units against 177.8 uV by the
+       model; tests/noise.test holds both within 20 %, and size-7.2 holds
+       the VB line term to ``.noise`` of a replica line.
    * - R12
      - ngspice 45 gives res_xhigh_po no thermal noise, so the noise bench
        would drop the 61 uV resistor term.
      - serious
      - The noise bench adds each resistor's thermal noise in the bench only
        and prints that part apart.
-     - Not built yet: the noise bench and its lone-resistor test.
+     - The noise bench adds an ideal resistor with a −1/R VCCS across
+       every res_xhigh_po of the ladder and the bias, and prints the
+       resistors and R_B apart. tests/noise.test: eight ladder units into
+       1 pF give 60.68 uV against 60.84 uV by hand, and 2.40 uV without
+       the added resistors.
    * - R13
      - Codes 8k+7 for k = 1 to 31 miss the 7 to 8 carry, so
        carry_agree_lsb would cover 30 carries.

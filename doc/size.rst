@@ -78,6 +78,11 @@ Options
    * - ``-load``, ``-cvb``
      - 1p, 10p
      - output load and VB line capacitance of the noise estimate
+   * - ``-noise``
+     - none
+     - noise limit in V rms at full scale from 1 Hz to 1 MHz (100u); size
+       then runs the noise study and writes the least-area design that
+       meets it at every corner
    * - ``-limits``
      - signoff/trim8.limits.toml
      - the locked limits file that defines the corners
@@ -134,14 +139,59 @@ the yield below the target, size scales the fit by the worst ratio it found
 and sizes and confirms once more. The predicted carry sigma of each corner
 comes from the confirmed sigma_u and sigma_R.
 
-The noise estimate is a hand model at tt and full scale. A ``.noise`` run of
-one unit on a quiet VB line gives the unit's current noise spectrum, and one
-on a replica's VB line behind ``-cvb`` gives the part that the shared line
-adds to each unit. The units add in power, the line adds coherently over all
-units that are on, and R1 + R2 adds its thermal noise. Each term passes the
-output pole of R1 + R2 with the load and 0.1 pF of wiring, and is integrated
-from 1 Hz to 1 MHz. The line in this estimate is a replica unit fed by a
-noiseless current, so the noise of the bias mirror and of R_B is not in it.
+The noise estimate is a hand model at tt and full scale, which size makes
+after it has sized the bias. A ``.noise`` run of one unit on a quiet VB line
+gives the unit's current noise spectrum S_u, and an AC source in the gate
+of a copy gives its gm and its gate capacitance on VB. The model has three
+terms, each passed through the output pole of R1 + R2 with the load and
+0.1 pF of wiring and integrated from 1 Hz to 1 MHz:
+
+* units: S_u of each unit that is on, through R1 + R2 (coarse) or R1 (fine),
+  added in power;
+* VB line: the noise of the M reference devices (M S_u) and of R_B (4kT/R_B)
+  into the conductance M gm + 1/R_B, filtered by the VB capacitor and the
+  gates of every unit and reference device, and added coherently over every
+  unit that is on;
+* resistors: 4kT (R1 + R2).
+
+A second ``.noise`` run, of a unit on a one-unit replica line behind
+``-cvb``, is the check of the VB line term (size-7.2).
+
+Noise study
+-----------
+
+With ``-noise`` size looks for the least-area change that meets the limit
+at every corner of ``-corners``. It runs the noise deck at each corner and
+searches four levers with the hand model:
+
+=============================  ===================================================
+Lever                          Range
+=============================  ===================================================
+unit source                    sources of the tables with a lower gm/ID that still
+                               meet the sized sigma_u; S_u and gm follow gm/ID,
+                               the gate capacitance the gate area
+mirror ratio M                 1, 1.5, 2, 3 and 4 times the sized M, up to the
+                               1 µA bias budget at the corner that draws the most
+VB capacitor                   1 to 8 times ``-cvb``
+capacitor at OUT               from 0 up to the largest that settles one LSB to
+                               half an LSB in 85 % of the settling row's limit,
+                               at the corner with the most resistance
+=============================  ===================================================
+
+The area of a change is estimated from the layout plan's shares: the unit
+array (9000 µm²) grows with the source's gate area, the mirror holds M
+replicas, R_B shrinks with 1/M, and both capacitors are drawn at the VB
+capacitor's density. The command prints the sized design and the proposal
+(or, when nothing meets the limit, the quietest design it found) at each
+corner, with the area against the area row.
+
+If the sized design meets the limit, it is written unchanged. If a proposal
+meets it, size takes it: a new source is confirmed by the same Monte Carlo,
+the bias is sized again for the new M and VB capacitor, and a capacitor at
+OUT is drawn as an nfet_01v8 MOS capacitor (keys cout_w, cout_l and cout_m),
+sized from a probe at the full-scale output. The adopted design is estimated
+again, and the command stops if it then misses the limit. If nothing meets
+the limit, the command stops and writes nothing.
 
 Last, size sizes the bias block for the chosen unit. It takes VB from an
 operating point of the replica at tt, sets R_B so that I_REF/M gives the
@@ -211,8 +261,10 @@ recorded in LSB only. The bias block makes I_U track 1/R (doc/bias.rst), so
 the span and the LSB stay near 0.6 V and 2.353 mV at every corner.
 
 The noise estimate at tt and full scale is 178 µV from the units
-(0.73 x 2qI a unit at 100 kHz), 196 µV from the VB line behind 10 pF and
-58 µV from R1 + R2, 271 µV rms in all against the 100 µV stretch row.
+(0.73 x 2qI a unit at 100 kHz), 123 µV from the VB line (M 10, 10 pF and
+0.188 pF of gate a unit) and 58 µV from R1 + R2, 224 µV rms in all against
+the 100 µV stretch row. The noise study of trim8 is in the noise guide
+(doc/noise.rst).
 
 trim11
 ------
@@ -297,4 +349,13 @@ size-6.x   bad input: a clear message, exit code 1 and no file
 size-7.1   the resistor term of the noise estimate against kT/C through the
            output pole and the band (58.37 µV against 58.32 µV), and the
            total against the recorded one
+size-7.2   the VB line term against ``.noise`` of a one-unit replica line
+size-9.x   each term of the hand model against its closed form on a white
+           spectrum, the largest capacitor at OUT and the area change by
+           hand, the study with a limit just above and just below the sized
+           design and the quietest design, the least-area proposal with the
+           sources in either order, and bad input to the study
+size-10.x  ``-noise`` on a quick run at tt: just above the sized estimate
+           (written unchanged), just below it (a change that meets it), and
+           below the quietest design (exit 1, nothing written)
 =========  =========================================================================

@@ -189,6 +189,13 @@ foreach {number key value message} {
     } -returnCodes error -match glob -result $message
 }
 
+test config-5.23 {the output capacitor keys read together, and one alone fails} -body {
+    set whole [avert::config::parse "[bias_variant bias_m 10]cout_w 1.15\ncout_l 20\ncout_m 1\n" case]
+    catch {avert::config::parse "[bias_variant bias_m 10]cout_w 1.15\ncout_l 20\n" case} message
+    catch {avert::config::parse "[bias_variant bias_m 10]cout_w 1.15\ncout_l 20\ncout_m 0\n" case} zero
+    list [dict get $whole cout_m] $message $zero
+} -result {1 {case: the output capacitor keys come together, cout_w, cout_l without cout_m} {case:25: cout_m 0 lies outside 1 to 1000}}
+
 test config-5.22 {the bias edges pass: cvb_l 20, cvb_m 0, rb_l 1000, bias_m 100} -body {
     set results {}
     foreach {key value} {cvb_l 20 cvb_m 0 rb_l 1000 bias_m 100 rb_top 100 cvb_w 0.42} {

@@ -314,6 +314,12 @@ test schematic-3.4 {the top cell has the block's ports and four subcells} -body 
     list [lindex $lines 0] $cells
 } -result {{.subckt trim8 D0 D1 D2 D3 D4 D5 D6 D7 OUT VDD VSS} {xdec trim8_decoder xarr trim8_array xlad trim8_ladder xbias trim8_bias}}
 
+test schematic-3.4.1 {a configuration with an output capacitor draws it from OUT to VSS} -body {
+    progress "top cell with an output capacitor"
+    set lines [subckt [netlist_all trim8 [dict merge $trim8 {cout_w 1.15 cout_l 20 cout_m 2}]] trim8]
+    lsearch -all -inline -glob $lines XMcout*
+} -result {{XMcout VSS OUT VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1.15 nf=1 m=2}}
+
 test schematic-3.5 {every symbol lists its pins in the order of its subckt} -body {
     progress "symbol pin order"
     set wrong {}

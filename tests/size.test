@@ -274,10 +274,12 @@ test size-5.7 {gm/ID of the committed source against its own operating point} -b
 # Noise estimate against closed forms
 
 test size-7.1 {the resistor noise term against kT/C through the band} -body {
-    set source [dict create w [dict get $config src_w] l [dict get $config src_l] stack [dict get $config src_stack]]
+    set source [dict merge [avert::size::source_at $job [dict get $config src_w] [dict get $config src_l]] \
+                    [dict create w [dict get $config src_w] l [dict get $config src_l] stack [dict get $config src_stack]]]
     set resistor [dict create value [dict create tt [dict get $config r1]]]
+    set sized_bias [dict create design [avert::config::pick $config {bias_m rb_w rb_l rb_top rb_cas cvb_w cvb_l cvb_m}]]
     set work_job [dict replace $job work [file join $scratch noise]]
-    set estimate [avert::size::noise $work_job $source $resistor tt]
+    set estimate [avert::size::noise $work_job $source $resistor $sized_bias tt]
 
     # 4kTR through one pole, integrated from 1 Hz to 1 MHz
     set total [expr {8 * [dict get $config r1]}]
@@ -291,6 +293,199 @@ test size-7.1 {the resistor noise term against kT/C through the band} -body {
     list [expr {abs([dict get $estimate resistor] / $hand - 1) < 0.01}] [expr {abs($sum / [dict get $estimate total] - 1) < 1e-9}] \
         [expr {abs([dict get $estimate total] - [dict get $config noise_uv]) < 0.1}]
 } -result {1 1 1}
+
+test size-7.2 {the VB line of the hand model against .noise of a one-unit replica line} -body {
+    set model [dict get $estimate model]
+
+    # A replica of one unit fed by a noiseless current: no R_B, M = 1, and
+    # the gates of the replica and of unit A on the line
+    set replica [dict replace $model rb 1e30 m 1]
+    set gates [expr {[dict get $model coarse] + [dict get $model fine] + 1}]
+    set design [dict create gmid [dict get $model gmid] gate [dict get $model gate] m 1 \
+                    cvb [expr {[dict get $job cvb] - ($gates - 2) * [dict get $model cgate]}] cout 0.0]
+    set hand [dict get [avert::lownoise::estimate $replica $design] bias]
+
+    # The measured line through the same output
+    set r1 [dict get $model r1]
+    set total [expr {8 * $r1}]
+    set gain [expr {([dict get $model coarse] * $total + [dict get $model fine] * $r1) ** 2}]
+    set capacitance [expr {[dict get $model load] + [dict get $model wiring]}]
+    set power 0.0
+    set previous ""
+    foreach {frequency density} [dict get $model replica_line] {
+        set value [expr {$density * $gain / (1 + (2 * acos(-1) * $frequency * $total * $capacitance) ** 2)}]
+        if {$previous ne ""} {
+            lassign $previous f0 v0
+            set power [expr {$power + ($value + $v0) / 2 * ($frequency - $f0)}]
+        }
+        set previous [list $frequency $value]
+    }
+    set measured [expr {sqrt($power)}]
+    progress [format "replica line: hand model %.1f uV, .noise %.1f uV" [expr {$hand * 1e6}] [expr {$measured * 1e6}]]
+    expr {abs($hand / $measured - 1) < 0.15}
+} -result 1
+
+# Noise model and study on a model of known terms
+
+# A white unit spectrum at 20 points a decade, like the noise deck's
+proc white {density low high} {
+    set spectrum {}
+    set steps [expr {int(round(20 * log10($high / $low)))}]
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend spectrum [expr {$low * 10 ** ($index / 20.0)}] $density
+    }
+    return $spectrum
+}
+set white_model [dict create spectrum [white 4.68e-27 1 1e6] gm 2.9e-7 cgate 0.19e-12 gmid 14.5 gate 35.5 \
+                     kelvin 300.15 r1 117.65e3 rb 5.8e6 m 10 cvb 10e-12 coarse 31 fine 7 load 1e-12 wiring 0.1e-12]
+set white_base [dict create gmid {tt 14.5} gate 35.5 m 10 cvb 10e-12 cout 0.0 text sized]
+set white_settle [dict create limit 2e-6 r1 135e3 units 8 load 1e-12 wiring 0.1e-12]
+set white_area [dict create array 9000 replica_rest 5.21 rb 300 cvb 1486 density 6.7e-15]
+set white_sources [list [dict create gmid {tt 14.5} gate 35.5 text sized] \
+                       [dict create gmid {tt 12.0} gate 60.0 text quieter] \
+                       [dict create gmid {tt 11.0} gate 90.0 text quietest]]
+
+# Integral of 1/((1 + (f/a)^2)(1 + (f/b)^2)) from low to high
+proc two_poles {a b low high} {
+    if {$b eq ""} {
+        return [expr {$a * (atan($high / $a) - atan($low / $a))}]
+    }
+    set first [expr {(atan($high / $a) - atan($low / $a)) / $a}]
+    set second [expr {(atan($high / $b) - atan($low / $b)) / $b}]
+    return [expr {$a ** 2 * $b ** 2 / ($b ** 2 - $a ** 2) * ($first - $second)}]
+}
+
+test size-9.1 {each term of the hand model against its closed form} -body {
+    set design [dict create gmid 14.5 gate 35.5 m 10 cvb 10e-12 cout 0.0]
+    set terms [avert::lownoise::estimate $white_model $design]
+    set r1 117.65e3
+    set total [expr {8 * $r1}]
+    set pole [expr {1 / (2 * acos(-1) * $total * 1.1e-12)}]
+    set fourkt [expr {4 * 1.380649e-23 * 300.15}]
+    set unit [expr {sqrt(4.68e-27 * (31 * $total ** 2 + 7 * $r1 ** 2) * [two_poles $pole "" 1 1e6])}]
+    set resistor [expr {sqrt($fourkt * $total * [two_poles $pole "" 1 1e6])}]
+    set conductance [expr {10 * 2.9e-7 + 1 / 5.8e6}]
+    set line_pole [expr {$conductance / (2 * acos(-1) * (10e-12 + 48 * 0.19e-12))}]
+    set low [expr {2.9e-7 ** 2 * (10 * 4.68e-27 + $fourkt / 5.8e6) / $conductance ** 2 * (31 * $total + 7 * $r1) ** 2}]
+    set line [expr {sqrt($low * [two_poles $pole $line_pole 1 1e6])}]
+    progress [format "units %.2f/%.2f uV, VB line %.2f/%.2f uV, resistors %.2f/%.2f uV (model/closed form)" \
+                  [expr {[dict get $terms unit] * 1e6}] [expr {$unit * 1e6}] [expr {[dict get $terms bias] * 1e6}] \
+                  [expr {$line * 1e6}] [expr {[dict get $terms resistor] * 1e6}] [expr {$resistor * 1e6}]]
+    list [expr {abs([dict get $terms unit] / $unit - 1) < 0.01}] [expr {abs([dict get $terms bias] / $line - 1) < 0.01}] \
+        [expr {abs([dict get $terms resistor] / $resistor - 1) < 0.01}] \
+        [expr {abs(hypot(hypot([dict get $terms unit], [dict get $terms bias]), [dict get $terms resistor]) \
+                        / [dict get $terms total] - 1) < 1e-9}]
+} -result {1 1 1 1}
+
+test size-9.2 {the largest capacitor at OUT and the area change against hand figures} -body {
+    set cmax [avert::lownoise::largest_cout $white_settle]
+    set hand [expr {0.85 * 2e-6 / (log(2) * 8 * 135e3) - 1.1e-12}]
+    set design [dict create gate 35.5 m 20 cvb 20e-12 cout 1e-12]
+    set change [avert::lownoise::area_change $white_area $white_base $design]
+    set by_hand [expr {20 * 40.71 - 10 * 40.71 + 300 * (0.5 - 1) + 1486 + 1e-12 / 6.7e-15}]
+    progress [format "largest capacitor at OUT %.4f pF (hand %.4f pF); area change %.1f um^2 (hand %.1f um^2)" \
+                  [expr {$cmax * 1e12}] [expr {$hand * 1e12}] $change $by_hand]
+    list [expr {abs($cmax / $hand - 1) < 1e-9}] [expr {abs($change - $by_hand) < 1e-6}]
+} -result {1 1}
+
+# Run the study on the white model at one limit
+proc white_study {limit {sources ""}} {
+    if {$sources eq ""} {
+        set sources $::white_sources
+    }
+    return [avert::lownoise::study [dict create tt $::white_model] $::white_base $sources $limit \
+                $::white_settle $::white_area 42]
+}
+
+test size-9.3 {a limit just above the sized design keeps it, just below takes the least change} -body {
+    set sized [dict get [white_study 1.0] base noise]
+    set above [dict get [white_study [expr {$sized * 1.001}]] proposal]
+    set below [dict get [white_study [expr {$sized * 0.999}]] proposal]
+    progress [format "sized %.2f uV; just below the limit takes %.4f pF at OUT for %+.2f um^2" [expr {$sized * 1e6}] \
+                  [expr {[dict get $below cout] * 1e12}] [dict get $below area]]
+    list [dict get $above area] [dict get $above cout] [dict get $above text] \
+        [expr {[dict get $below noise] <= $sized * 0.999}] [expr {[dict get $below cout] > 0}] \
+        [expr {[dict get $below area] > 0 && [dict get $below area] < 5}] [dict get $below m] [dict get $below text]
+} -result {0.0 0.0 sized 1 1 1 10 sized}
+
+test size-9.4 {a limit just above the quietest design is met, just below it nothing is} -body {
+    set quietest [dict get [white_study 1e-9] quietest noise]
+    set above [white_study [expr {$quietest * 1.002}]]
+    set below [white_study [expr {$quietest * 0.999}]]
+    progress [format "quietest %.2f uV; just above: %s, M %d; just below: %s" [expr {$quietest * 1e6}] \
+                  [dict get $above proposal text] [dict get $above proposal m] \
+                  [expr {[dict get $below proposal] eq "" ? "nothing" : "a proposal"}]]
+    list [expr {[dict get $above proposal] ne ""}] [expr {[dict get $above proposal noise] <= $quietest * 1.002}] \
+        [dict get $below proposal] [expr {abs([dict get $below quietest noise] / $quietest - 1) < 1e-12}]
+} -result {1 1 {} 1}
+
+test size-9.5 {the least-area proposal is the same with the sources in either order} -body {
+    set sized [dict get [white_study 1.0] base noise]
+    set limit [expr {$sized * 0.8}]
+    set forward [dict get [white_study $limit] proposal]
+    set backward [dict get [white_study $limit [list [lindex $white_sources 0] [lindex $white_sources 2] \
+                                                    [lindex $white_sources 1]]] proposal]
+    progress [format "at %.1f uV: %s, M %d, VB %.3g pF, OUT %.3g pF, %+.1f um^2" [expr {$limit * 1e6}] \
+                  [dict get $forward text] [dict get $forward m] [expr {[dict get $forward cvb] * 1e12}] \
+                  [expr {[dict get $forward cout] * 1e12}] [dict get $forward area]]
+    list [expr {$forward eq $backward}] [expr {[dict get $forward noise] <= $limit}]
+} -result {1 1}
+
+test size-9.6 {bad study input fails} -body {
+    set results {}
+    foreach call [list \
+            {avert::lownoise::estimate [dict remove $white_model gm] [dict create gmid 14.5 gate 35.5 m 10 cvb 1e-11 cout 0]} \
+            {avert::lownoise::estimate [dict replace $white_model spectrum {1 4e-27 10 x}] [dict create gmid 14.5 gate 35.5 m 10 cvb 1e-11 cout 0]} \
+            {avert::lownoise::estimate [dict replace $white_model spectrum {10 4e-27 1 4e-27}] [dict create gmid 14.5 gate 35.5 m 10 cvb 1e-11 cout 0]} \
+            {white_study 0} \
+            {avert::lownoise::study [dict create tt $white_model] $white_base $white_sources 1e-4 $white_settle $white_area 5}] {
+        catch $call message
+        lappend results $message
+    }
+    join $results \n
+} -result {noise model has no gm
+noise model: '10 x' is not a frequency and a density
+noise model: the spectrum's frequencies do not rise at 1 Hz
+noise study: the limit '0' is not a positive number
+noise study: the largest mirror ratio '5' is below the sized 10}
+
+# The noise objective of the command, on a quick run at tt
+
+# Run a quick sizing at tt with a noise limit; returns code, output and the written configuration
+proc quick {name limit} {
+    global scratch
+    set out [file join $scratch quick_$name trim8.tcl]
+    file delete -force [file dirname $out]
+    lassign [avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -corners tt -pairs 50 \
+                 -draws 2000 -jobs 2 -noise $limit -out $out -work [file join $scratch quick_work_$name]] code output
+    set written ""
+    if {[file exists $out]} {
+        set written [avert::config::read $out]
+    }
+    return [list $code $output $written]
+}
+
+test size-10.1 {-noise just above the sized estimate writes the sized design, just below writes a change that meets it} -body {
+    lassign [quick loose 1] code output loose
+    set sized [expr {[dict get $loose noise_uv] * 1e-6}]
+    lassign [quick above [expr {$sized * 1.002}]] code_above output_above above
+    lassign [quick below [expr {$sized * 0.998}]] code_below output_below below
+    progress [format "sized %.1f uV; just below the limit the written design gives %.1f uV with M %d and %s" \
+                  [dict get $loose noise_uv] [dict get $below noise_uv] [dict get $below bias_m] \
+                  [expr {[dict exists $below cout_m] ? "an OUT capacitor of [dict get $below cout_m] x [dict get $below cout_w]/[dict get $below cout_l] um" : "no OUT capacitor"}]]
+    list $code $code_above [string match "*the sized design meets the limit*" $output_above] \
+        [expr {[dict get $above noise_uv] == [dict get $loose noise_uv]}] [dict exists $above cout_m] \
+        $code_below [string match "*taking the proposal*" $output_below] \
+        [expr {[dict get $below noise_uv] <= [dict get $loose noise_uv] * 0.998 + 0.05}]
+} -result {0 0 1 1 0 0 1 1}
+
+test size-10.2 {-noise below the quietest design of the study fails and writes nothing} -body {
+    lassign [quick tight 1u] code output written
+    regexp {quietest: .*?; ([0-9.]+) uV at} $output -> quietest
+    progress "the quietest design gives $quietest uV"
+    list $code [string match "*no design of the noise study meets -noise 1e-06 V; nothing written*" $output] \
+        [expr {$written eq ""}] [expr {$quietest > 100}]
+} -result {1 1 1 1}
 
 # Bias sizing against a hand calculation
 
@@ -418,7 +613,9 @@ foreach {number about words message} [list \
         6.11 {a current that is not a number} {-iunit twenty} {*-iunit 'twenty' is not a number*} \
         6.12 {an unknown corner} {-corners {tt hot}} {*unknown corner 'hot'*} \
         6.13 {a yield of one} {-yield 1} {*-yield '1' must lie between 0 and 1*} \
-        6.16 {a negative VB capacitance} {-cvb -1p} {*-cvb -1p must be 0 or more*}] {
+        6.16 {a negative VB capacitance} {-cvb -1p} {*-cvb -1p must be 0 or more*} \
+        6.17 {a noise limit of zero} {-noise 0} {*-noise 0 must be above 0*} \
+        6.18 {a noise limit that is not a number} {-noise low} {*-noise 'low' is not a number*}] {
     test size-$number "bad input: $about" -body {
         file delete -force [file dirname $out]
         set options [dict create -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out $out \

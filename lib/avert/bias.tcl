@@ -255,8 +255,11 @@ proc ::avert::bias::size {job cell resistor nominal report} {
     set vdd [dict get $job vdd]
     set work [file join [dict get $job work] bias]
 
-    # Mirror ratio
+    # Mirror ratio, unless a noise study chose one
     set mult [expr {max(1, int(round($reference / $iunit)))}]
+    if {[dict exists $job bias_m]} {
+        set mult [dict get $job bias_m]
+    }
     set current [expr {$mult * $iunit}]
     {*}$report "bias: M $mult, I_REF [format %.4g [expr {$current * 1e9}]] nA into M copies of the unit's\
         source, cascode and switch"

@@ -48,6 +48,13 @@ namespace eval ::avert::config {
         cvb_m  {count 0 1000}
     }
 
+    # Capacitor at OUT of a low-noise design, all or none
+    variable output {
+        cout_w {length 0.42 100}
+        cout_l {length 0.15 20}
+        cout_m {count 1 1000}
+    }
+
     # Longest channel of one nfet_01v8 model bin
     variable lbin 20
 }
@@ -70,6 +77,7 @@ proc ::avert::config::parse {text {source configuration}} {
     variable schema
     variable recorded
     variable bias
+    variable output
     variable lbin
     set values [dict create]
     set number 0
@@ -83,7 +91,8 @@ proc ::avert::config::parse {text {source configuration}} {
             error "$source:$number: expected 'key value', got '$line'"
         }
         lassign $line key value
-        if {![dict exists $schema $key] && ![dict exists $recorded $key] && ![dict exists $bias $key]} {
+        if {![dict exists $schema $key] && ![dict exists $recorded $key] && ![dict exists $bias $key]
+                && ![dict exists $output $key]} {
             error "$source:$number: unknown key '$key'"
         }
         if {[dict exists $values $key]} {
@@ -103,18 +112,20 @@ proc ::avert::config::parse {text {source configuration}} {
         error "$source: missing [join $missing {, }]"
     }
 
-    # Take the bias keys as a group
-    set given {}
-    set missing {}
-    foreach key [dict keys $bias] {
-        if {[dict exists $values $key]} {
-            lappend given $key
-        } else {
-            lappend missing $key
+    # Take the bias keys and the output capacitor keys as groups
+    foreach {group keys} [list bias [dict keys $bias] "output capacitor" [dict keys $output]] {
+        set given {}
+        set missing {}
+        foreach key $keys {
+            if {[dict exists $values $key]} {
+                lappend given $key
+            } else {
+                lappend missing $key
+            }
         }
-    }
-    if {[llength $given] && [llength $missing]} {
-        error "$source: the bias keys come together, [join $given {, }] without [join $missing {, }]"
+        if {[llength $given] && [llength $missing]} {
+            error "$source: the $group keys come together, [join $given {, }] without [join $missing {, }]"
+        }
     }
 
     # Split the source into model bins
@@ -137,11 +148,14 @@ proc ::avert::config::check {key value where} {
     variable schema
     variable recorded
     variable bias
+    variable output
     variable grid
     if {[dict exists $schema $key]} {
         set rule [dict get $schema $key]
     } elseif {[dict exists $bias $key]} {
         set rule [dict get $bias $key]
+    } elseif {[dict exists $output $key]} {
+        set rule [dict get $output $key]
     } else {
         set rule [dict get $recorded $key]
     }

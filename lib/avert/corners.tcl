@@ -94,3 +94,62 @@ proc ::avert::corners::select {path names} {
     }
     return $corners
 }
+
+# Read one [[spec]] row of a limits file as a dict of its plain keys
+# Lists and inline tables are kept as their text.
+proc ::avert::corners::spec {path name} {
+    if {[catch {open $path r} channel]} {
+        error "limits file $path can't be read: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+    set rows {}
+    set current ""
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend rows $current
+            }
+            set current [dict create]
+            set inside [expr {$line eq "\[\[spec\]\]"}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            error "$path:$number: can't read '$line'"
+        }
+        regexp {^"([^"]*)"$} $value -> value
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend rows $current
+    }
+    foreach row $rows {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "limits file $path has no \[\[spec\]\] row named $name"
+}
+
+# One numeric bound of a [[spec]] row
+proc ::avert::corners::bound {path name key} {
+    set row [spec $path $name]
+    if {![dict exists $row $key]} {
+        error "the $name row of $path has no $key"
+    }
+    set value [dict get $row $key]
+    if {![string is double -strict $value]} {
+        error "the $name row of $path gives $key '$value', not a number"
+    }
+    return $value
+}

@@ -411,5 +411,12 @@ proc ::avert::schematic::top {params} {
         lappend lines {*}[instance $cell $params $name $x 0 $nets]
         incr x 500
     }
+
+    # Decouple OUT to VSS where a low-noise design asks for it
+    if {[dict exists $params cout_m]} {
+        package require avert::bias
+        lappend lines {*}[::avert::bias::device Mcout $x 0 [length trim8 $params cout_w] \
+                              [length trim8 $params cout_l] [count trim8 $params cout_m] VSS OUT VSS VSS]
+    }
     return $lines
 }

@@ -10,6 +10,7 @@ package require avert::files
 package require avert::characterise
 package require avert::config
 package require avert::bias
+package require avert::lownoise
 
 namespace eval ::avert::size {
     # Cascode, switches and cascode bias from the unit cell study (doc/unit_rout.rst)
@@ -30,6 +31,14 @@ namespace eval ::avert::size {
     variable band {1 1e6}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
+    variable probe_frequency 1e4
+
+    # Noise study: scan steps of the tables, and the layout plan's shares of
+    # the unit array and of the whole block (um^2)
+    variable study_width_step 0.05
+    variable study_length_step 0.5
+    variable array_share 9000
+    variable block_share 18000
 
     # Options: name, default, kind, meaning
     variable summary "Sizes the unit current source, the unit resistor and the bias of a\nfine-coarse current-steering DAC from the characterised tables, confirms\nthem by Monte Carlo and writes the configuration to OUT."
@@ -53,6 +62,7 @@ namespace eval ::avert::size {
         pairs   1000 {} {unit cell and resistor pairs of the confirmation at each corner, 10 or more}
         load    1p {} {output load in F of the noise estimate}
         cvb     10p {} {VB line capacitance in F of the bias and the noise estimate, 0 for none}
+        noise   {} {} {noise limit in V rms from 1 Hz to 1 MHz at full scale and every corner, such as 100u; size then writes the least-area change that meets it (default none, no study)}
         jobs    {} untyped {ngspice runs side by side, one thread each (default the number of cores)}
         work    build/size untyped {folder of the run folders}
     }
@@ -116,6 +126,13 @@ proc ::avert::size::options {arguments} {
     if {$cvb < 0} {
         error "-cvb $option(cvb) must be 0 or more"
     }
+    set noise ""
+    if {$option(noise) ne ""} {
+        set noise [si noise $option(noise)]
+        if {$noise <= 0} {
+            error "-noise $option(noise) must be above 0"
+        }
+    }
     foreach name {dnl sigma inl} {
         if {![::avert::ngspice::number $option($name)] || $option($name) <= 0} {
             error "-$name '$option($name)' must be a number above 0"
@@ -178,7 +195,7 @@ proc ::avert::size::options {arguments} {
                 iunit $iunit dnl $option(dnl) sigma $option(sigma) inl $option(inl) \
                 span $span samples $option(samples) yield $option(yield) \
                 corners $corners vdd $vdd tables $tables seed $option(seed) \
-                draws $option(draws) pairs $option(pairs) load $load cvb $cvb data $option(data) \
+                draws $option(draws) pairs $option(pairs) load $load cvb $cvb noise $noise limits $option(limits) data $option(data) \
                 out $out block $block jobs $jobs work $option(work) \
                 command "avert size$typed"]
 }
@@ -288,72 +305,126 @@ proc ::avert::size::run {job} {
     set resistor [dict get $best resistor]
 
     # Confirm by direct Monte Carlo; one more round if the fit was optimistic
+    # A noise study that picks another source sends the loop round again.
     set correction 1.0
     set cpu 0.0
-    for {set round 1} {1} {incr round} {
-        set source [dict get $best source]
-        say "chosen: source [source_text $source], resistor [dict get $resistor w]/[dict get $resistor l] um,\
-            [format %.0f [dict get $best area]] um^2 of units and resistors"
-        set confirmed [confirm $job $source $resistor]
-        set cpu [expr {$cpu + [dict get $confirmed cpu]}]
-        set sigma_u [dict create]
-        set sigma_r [dict create]
-        set ratio 0.0
-        foreach corner $corners {
-            dict set sigma_u $corner [format %.5f [dict get $confirmed unit $corner]]
-            dict set sigma_r $corner [format %.5f [dict get $confirmed resistor $corner]]
-            set ratio [expr {max($ratio, [dict get $confirmed unit $corner] / [dict get $source sigma $corner])}]
+    set plan ""
+    set study ""
+    set sized 0
+    while 1 {
+        if {!$sized} {
+            for {set round 1} {1} {incr round} {
+                set source [dict get $best source]
+                say "chosen: source [source_text $source], resistor [dict get $resistor w]/[dict get $resistor l] um,\
+                    [format %.0f [dict get $best area]] um^2 of units and resistors"
+                set confirmed [confirm $job $source $resistor]
+                set cpu [expr {$cpu + [dict get $confirmed cpu]}]
+                set sigma_u [dict create]
+                set sigma_r [dict create]
+                set ratio 0.0
+                foreach corner $corners {
+                    dict set sigma_u $corner [format %.5f [dict get $confirmed unit $corner]]
+                    dict set sigma_r $corner [format %.5f [dict get $confirmed resistor $corner]]
+                    set ratio [expr {max($ratio, [dict get $confirmed unit $corner] / [dict get $source sigma $corner])}]
+                }
+                set worst_u [::tcl::mathfunc::max {*}[dict values $sigma_u]]
+                set worst_r [::tcl::mathfunc::max {*}[dict values $sigma_r]]
+                set share [::avert::yield::share [dict get $best draws] $worst_u]
+                set chance [expr {$share ** $runs}]
+                say "confirmed worst sigma_u [percent $worst_u] (fit [percent [dict get $source worst]]), sigma_R\
+                    [percent $worst_r]: at sigma_R [percent [dict get $resistor worst]] each DAC passes with\
+                    [format %.5f $share], all $runs samples with [format %.3f $chance]"
+                if {$chance >= [dict get $job yield]} {
+                    break
+                }
+                if {$round == 2} {
+                    error "the confirmed unit sigma misses the yield target after a corrected second round; nothing written"
+                }
+                if {$plan ne ""} {
+                    error "the source of the noise proposal misses the yield target when confirmed; nothing written"
+                }
+                set correction [expr {$correction * $ratio}]
+                say "the fit was optimistic by up to [format %.1f [expr {100 * ($ratio - 1)}]] %, sizing again with the fit scaled by [format %.4f $correction]"
+                set scaled [source_pick $job [expr {[dict get $best target] / $correction}]]
+                if {$scaled eq ""} {
+                    error "no source inside the characterised range meets the corrected target; nothing written"
+                }
+                dict set best source $scaled
+                dict set best area [expr {$units * [dict get $scaled area] + $resistors * [dict get $resistor area]}]
+            }
+
+            # Predicted carry sigma from the confirmed sigmas
+            set carry [dict create]
+            say "corner  sigma_u fit / confirmed   sigma_R fit / confirmed   carry sigma"
+            foreach corner $corners {
+                set u [dict get $sigma_u $corner]
+                set r [dict get $sigma_r $corner]
+                set step [carry_sigma $fine $u $r]
+                dict set carry $corner [format %.5f $step]
+                say [format "%-7s %.3f %% / %.3f %% (%+.1f %%)   %.3f %% / %.3f %%   %.4f LSB" $corner \
+                         [expr {100 * [dict get $source sigma $corner]}] [expr {100 * $u}] \
+                         [expr {100 * ($u / [dict get $source sigma $corner] - 1)}] \
+                         [expr {100 * [dict get $resistor sigma $corner]}] [expr {100 * $r}] $step]
+            }
+
+            set sized 1
         }
-        set worst_u [::tcl::mathfunc::max {*}[dict values $sigma_u]]
-        set worst_r [::tcl::mathfunc::max {*}[dict values $sigma_r]]
-        set share [::avert::yield::share [dict get $best draws] $worst_u]
-        set chance [expr {$share ** $runs}]
-        say "confirmed worst sigma_u [percent $worst_u] (fit [percent [dict get $source worst]]), sigma_R\
-            [percent $worst_r]: at sigma_R [percent [dict get $resistor worst]] each DAC passes with\
-            [format %.5f $share], all $runs samples with [format %.3f $chance]"
-        if {$chance >= [dict get $job yield]} {
+
+        # Bias of the array
+        set cell [dict merge $unit_cell [dict create src_w [dict get $source w] src_l [dict get $source l] \
+                      src_stack [dict get $source stack]]]
+        set bias [::avert::bias::size $job $cell $resistor $nominal ::avert::size::say]
+
+        # Noise estimate
+        set cout [expr {$plan eq "" ? 0.0 : [dict get $plan cout]}]
+        set noise [noise $job $source $resistor $bias $nominal $cout]
+        if {$plan ne ""} {
+            lassign [::avert::lownoise::worst [noise_models $job $source $resistor $bias $corners] \
+                         [dict replace [noise_design $source $bias $job $cout] cout $cout]] corner total
+            if {$total > [dict get $job noise]} {
+                error [format "the adopted design gives %.2f uV at %s with its bias sized again, above -noise %g V;\
+                    nothing written" [expr {$total * 1e6}] $corner [dict get $job noise]]
+            }
+            say [format "noise study: the adopted design gives %.2f uV at %s, its worst corner" [expr {$total * 1e6}] $corner]
+        }
+        if {[dict get $job noise] eq "" || $plan ne ""} {
             break
         }
-        if {$round == 2} {
-            error "the confirmed unit sigma misses the yield target after a corrected second round; nothing written"
+
+        # Noise study, and the change it proposes
+        set study [noise_study $job $source $resistor $bias [expr {[dict get $best target] / $correction}] $nominal]
+        set plan [dict get $study proposal]
+        if {$plan eq ""} {
+            error "no design of the noise study meets -noise [format %g [dict get $job noise]] V; nothing written"
         }
-        set correction [expr {$correction * $ratio}]
-        say "the fit was optimistic by up to [format %.1f [expr {100 * ($ratio - 1)}]] %, sizing again with the fit scaled by [format %.4f $correction]"
-        set scaled [source_pick $job [expr {[dict get $best target] / $correction}]]
-        if {$scaled eq ""} {
-            error "no source inside the characterised range meets the corrected target; nothing written"
+        if {[dict get $plan area] == 0.0 && [dict get $plan text] eq [source_text $source]
+                && [dict get $plan m] == [dict get $bias design bias_m] && [dict get $plan cvb] == [dict get $job cvb]
+                && [dict get $plan cout] == 0.0} {
+            say "noise study: the sized design meets the limit, so it is written unchanged"
+            set plan ""
+            break
         }
-        dict set best source $scaled
-        dict set best area [expr {$units * [dict get $scaled area] + $resistors * [dict get $resistor area]}]
+        say "noise study: taking the proposal"
+        dict set job cvb [dict get $plan cvb]
+        dict set job bias_m [dict get $plan m]
+        if {[dict get $plan text] ne [source_text $source]} {
+            dict set best source [dict get $plan source]
+            set correction 1.0
+            set sized 0
+        }
     }
 
-    # Predicted carry sigma from the confirmed sigmas
-    set carry [dict create]
-    say "corner  sigma_u fit / confirmed   sigma_R fit / confirmed   carry sigma"
-    foreach corner $corners {
-        set u [dict get $sigma_u $corner]
-        set r [dict get $sigma_r $corner]
-        set step [carry_sigma $fine $u $r]
-        dict set carry $corner [format %.5f $step]
-        say [format "%-7s %.3f %% / %.3f %% (%+.1f %%)   %.3f %% / %.3f %%   %.4f LSB" $corner \
-                 [expr {100 * [dict get $source sigma $corner]}] [expr {100 * $u}] \
-                 [expr {100 * ($u / [dict get $source sigma $corner] - 1)}] \
-                 [expr {100 * [dict get $resistor sigma $corner]}] [expr {100 * $r}] $step]
+    # Capacitor at OUT of an adopted noise proposal
+    set output {}
+    if {$plan ne "" && [dict get $plan cout] > 0} {
+        set output [output_capacitor $job [dict get $plan cout] $nominal]
     }
-
-    # Bias of the array
-    set cell [dict merge $unit_cell [dict create src_w [dict get $source w] src_l [dict get $source l] \
-                  src_stack [dict get $source stack]]]
-    set bias [::avert::bias::size $job $cell $resistor $nominal ::avert::size::say]
-
-    # Noise estimate
-    set noise [noise $job $source $resistor $nominal]
 
     # Write the configuration
     set values [dict merge $unit_cell [dict create \
         src_w [dict get $source w] src_l [dict get $source l] src_stack [dict get $source stack] \
         res_w [dict get $resistor w] res_l [dict get $resistor l]]]
-    set text [config_text $job $best $values $sigma_u $sigma_r $carry $noise $nominal $bias]
+    set text [config_text $job $best $values $sigma_u $sigma_r $carry $noise $nominal $bias $study $output]
     ::avert::config::parse $text [dict get $job out]
     set written [::avert::files::write_all [list [dict get $job out] $text]]
     say "done in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall,\
@@ -830,10 +901,13 @@ proc ::avert::size::progress {folder result done total} {
 }
 
 # Noise deck: unit A on a replica's VB line behind cvb, unit B on a quiet line
+# Unit C, on a copy of the quiet line with an AC source in its gate, gives
+# the unit's gm and its gate capacitance on VB.
 proc ::avert::size::noise_deck {job definition source} {
     variable unit_cell
     variable out_bias
     variable band
+    variable probe_frequency
     lassign $band low high
     set current [format %.6g [dict get $job iunit]]
     set lines [list "* avert size: unit and VB line noise at [dict get $definition name]" \
@@ -854,88 +928,294 @@ proc ::avert::size::noise_deck {job definition source} {
         lappend lines "VOUT$name out$name 0 $out_bias" "VS$name out$name d$name 0" \
             {*}[unit_lines u$name d$name g$name $source] "H$name n$name 0 VS$name 1"
     }
+    lappend lines "EC gc0 0 gb 0 1" "VGC gc gc0 dc 0 ac 1" "VOUTc outc 0 $out_bias" "VSc outc dc 0" \
+        {*}[unit_lines uc dc gc $source]
+    set frequency [format %g $probe_frequency]
     lappend lines .control "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "noise v(na) VIN dec 20 $low $high" "setplot noise1" "wrdata noise_a.txt onoise_spectrum" \
         "noise v(nb) VIN dec 20 $low $high" "setplot noise3" "wrdata noise_b.txt onoise_spectrum" \
+        "ac lin 1 $frequency $frequency" "let unit_gm = abs(real(i(vsc)))" \
+        "let unit_cgate = abs(imag(i(vgc)))/(2*pi*$frequency)" "print unit_gm unit_cgate" \
         .endc .end
     return "[join $lines \n]\n"
 }
 
-# Hand noise estimate at full scale with the unit, VB line and resistor terms
-# Unit and VB line spectra come from .noise of one unit; the output is
-# R1 + R2 with the load and wiring capacitance.
-proc ::avert::size::noise {job source resistor corner} {
+# Value of the bias's R_B at a corner, from the resistor table
+proc ::avert::size::rb_value {job bias corner} {
+    set design [dict get $bias design]
+    set table [dict get $job tables $corner res]
+    set width [dict get $design rb_w]
+    if {![dict exists $table widths $width]} {
+        error "the resistor table at $corner has no width $width for R_B"
+    }
+    lassign [dict get $table widths $width] sheet end
+    set count [expr {[dict get $design rb_top] + [dict get $design rb_cas]}]
+    return [expr {$count * ($sheet * [dict get $design rb_l] / $width + $end)}]
+}
+
+# Run the noise decks of some corners side by side
+# Returns corner -> model: the quiet unit's spectrum, its gm and gate
+# capacitance, the line of a one-unit replica as measured, and what the
+# hand model needs of the sized block.
+proc ::avert::size::noise_models {job source resistor bias corners} {
     variable band
     variable wiring
-    variable boltzmann
-    variable charge
-    set definition [dict get $job corners $corner]
-    set folder [file join [dict get $job work] noise_$corner]
-    ::avert::ngspice::prepare $folder [noise_deck $job $definition $source]
-    set results [::avert::ngspice::run_all [list $folder] 1 ::avert::characterise::quiet]
-    set result [dict get $results $folder]
-    if {[dict get $result status] ne "ok"} {
-        error "[dict get $result message] (see [file join $folder run.log])"
+    set folders [dict create]
+    foreach corner $corners {
+        set folder [file join [dict get $job work] noise_$corner]
+        ::avert::ngspice::prepare $folder [noise_deck $job [dict get $job corners $corner] $source]
+        dict set folders $corner $folder
     }
+    set results [::avert::ngspice::run_all [dict values $folders] [dict get $job jobs] ::avert::characterise::quiet]
     set points [expr {20 * int(round(log10([lindex $band 1] / [lindex $band 0])))} + 1]
-    set with_line [::avert::ngspice::table $folder noise_a.txt {frequency onoise_spectrum} $points]
-    set alone [::avert::ngspice::table $folder noise_b.txt {frequency onoise_spectrum} $points]
-
-    set fine_units [expr {(1 << [dict get $job fine]) - 1}]
-    set coarse_units [expr {(1 << [dict get $job coarse]) - 1}]
-    set r1 [dict get $resistor value $corner]
-    set total [expr {($fine_units + 1) * $r1}]
-    set capacitance [expr {[dict get $job load] + $wiring}]
-    set kelvin [expr {[dict get $definition temp] + 273.15}]
-    set own_gain [expr {$coarse_units * $total ** 2 + $fine_units * $r1 ** 2}]
-    set line_gain [expr {($coarse_units * $total + $fine_units * $r1) ** 2}]
-
-    # Integrate each term through the output pole
-    set unit 0.0
-    set line 0.0
-    set thermal 0.0
-    set previous ""
-    set factor ""
-    foreach row_a $with_line row_b $alone {
-        lassign $row_a frequency density_a
-        lassign $row_b - density_b
-        set pole [expr {1.0 / (1.0 + (2 * acos(-1) * $frequency * $total * $capacitance) ** 2)}]
-        set own [expr {$density_b ** 2 * $own_gain * $pole}]
-        set shared [expr {max(0.0, $density_a ** 2 - $density_b ** 2) * $line_gain * $pole}]
-        set resistor_density [expr {4 * $boltzmann * $kelvin * $total * $pole}]
-        if {$previous ne ""} {
-            lassign $previous f0 own0 shared0 resistor0
-            set df [expr {$frequency - $f0}]
-            set unit [expr {$unit + ($own + $own0) / 2 * $df}]
-            set line [expr {$line + ($shared + $shared0) / 2 * $df}]
-            set thermal [expr {$thermal + ($resistor_density + $resistor0) / 2 * $df}]
+    set models [dict create]
+    dict for {corner folder} $folders {
+        set result [dict get $results $folder]
+        if {[dict get $result status] ne "ok"} {
+            error "[dict get $result message] (see [file join $folder run.log])"
         }
-        set previous [list $frequency $own $shared $resistor_density]
+        set with_line [::avert::ngspice::table $folder noise_a.txt {frequency onoise_spectrum} $points]
+        set alone [::avert::ngspice::table $folder noise_b.txt {frequency onoise_spectrum} $points]
+        lassign [::avert::ngspice::values $folder {unit_gm unit_cgate}] gm cgate
+        if {$gm <= 0 || $cgate <= 0} {
+            error "the noise deck at $corner gives gm $gm S and gate capacitance $cgate F (see [file join $folder run.log])"
+        }
+        set spectrum {}
+        set line {}
+        foreach row_a $with_line row_b $alone {
+            lassign $row_a frequency density_a
+            lassign $row_b - density_b
+            lappend spectrum $frequency [expr {$density_b ** 2}]
+            lappend line $frequency [expr {max(0.0, $density_a ** 2 - $density_b ** 2)}]
+        }
+        dict set models $corner [dict create spectrum $spectrum replica_line $line gm $gm cgate $cgate \
+            gmid [dict get $source gmid $corner] gate [expr {[dict get $source w] * [dict get $source l]}] \
+            kelvin [expr {[dict get $job corners $corner temp] + 273.15}] \
+            r1 [dict get $resistor value $corner] rb [rb_value $job $bias $corner] \
+            m [dict get $bias design bias_m] cvb [dict get $job cvb] \
+            coarse [expr {(1 << [dict get $job coarse]) - 1}] fine [expr {(1 << [dict get $job fine]) - 1}] \
+            load [dict get $job load] wiring $wiring]
+    }
+    return $models
+}
+
+# Design of the sized block in the terms of the noise model
+proc ::avert::size::noise_design {source bias job cout} {
+    return [dict create gmid [dict get $source gmid] gate [expr {[dict get $source w] * [dict get $source l]}] \
+                m [dict get $bias design bias_m] cvb [dict get $job cvb] cout $cout \
+                text [source_text $source]]
+}
+
+# Hand noise estimate at full scale with the unit, VB line and resistor terms
+# The unit's spectrum, gm and gate capacitance come from .noise and .ac of one
+# unit; the VB line is the bias's mirror and R_B behind the VB capacitor and
+# every gate on the line; the output is R1 + R2 with the load and wiring.
+proc ::avert::size::noise {job source resistor bias corner {cout 0.0}} {
+    variable band
+    variable wiring
+    variable charge
+    set model [dict get [noise_models $job $source $resistor $bias [list $corner]] $corner]
+    set design [noise_design $source $bias $job $cout]
+    dict set design gmid [dict get $source gmid $corner]
+    set figures [::avert::lownoise::estimate $model $design]
+    set factor ""
+    foreach {frequency density} [dict get $model spectrum] {
         if {$factor eq "" && $frequency >= 1e5 * 0.999} {
-            set factor [expr {$density_b ** 2 / (2 * $charge * [dict get $job iunit])}]
+            set factor [expr {$density / (2 * $charge * [dict get $job iunit])}]
         }
     }
-    set estimate [dict create corner $corner unit [expr {sqrt($unit) * 1e6}] bias [expr {sqrt($line) * 1e6}] \
-                      resistor [expr {sqrt($thermal) * 1e6}] \
-                      total [expr {sqrt($unit + $line + $thermal) * 1e6}] factor $factor]
+    set estimate [dict create corner $corner factor $factor model $model]
+    foreach key {unit bias resistor total} {
+        dict set estimate $key [expr {[dict get $figures $key] * 1e6}]
+    }
+    set capacitance [expr {[dict get $job load] + $wiring + $cout}]
     say [format "noise at %s, full scale, %g Hz to %g Hz into %g pF: units %.0f uV (%.2f x 2qI a unit at 100 kHz),\
-        VB line %.0f uV behind %g pF, resistors %.0f uV, total %.0f uV rms" $corner {*}$band \
-             [expr {$capacitance * 1e12}] [dict get $estimate unit] $factor [dict get $estimate bias] \
-             [expr {[dict get $job cvb] * 1e12}] [dict get $estimate resistor] [dict get $estimate total]]
+        VB line %.0f uV (M %d, %g pF and %.3f pF of gate a unit), resistors %.0f uV, total %.0f uV rms" \
+             $corner {*}$band [expr {$capacitance * 1e12}] [dict get $estimate unit] $factor \
+             [dict get $estimate bias] [dict get $design m] [expr {[dict get $job cvb] * 1e12}] \
+             [expr {[dict get $model cgate] * 1e12}] [dict get $estimate resistor] [dict get $estimate total]]
     return $estimate
 }
 
+# Sources of lower gm/ID than the sized one that still meet the sigma target
+# The tables are scanned on a coarse grid, and a source is kept only where
+# no smaller gate reaches as low a gm/ID at the nominal corner.
+proc ::avert::size::quieter_sources {job sized target nominal} {
+    variable study_width_step
+    variable study_length_step
+    set fit [dict get [lindex [dict values [dict get $job tables]] 0] fet fit]
+    set ceiling [dict get $sized gmid $nominal]
+    set found {}
+    set w [dict get $fit w_min]
+    while {$w <= [dict get $fit w_max] + 1e-9} {
+        set l [dict get $fit l_min]
+        while {$l <= [dict get $fit l_max] + 1e-9} {
+            lassign [stack_of $l] length count
+            set l [expr {$l + $study_length_step}]
+            if {$length > [dict get $fit l_max] + 1e-9} {
+                continue
+            }
+            set at [source_at $job $w $length]
+            if {$at eq "" || [dict get $at worst] > $target || [dict get $at gmid $nominal] >= $ceiling} {
+                continue
+            }
+            lappend found [dict merge $at [dict create w [format %g $w] l $length stack $count \
+                                               area [expr {$w * $length}]]]
+        }
+        set w [expr {$w + $study_width_step}]
+    }
+    set kept {}
+    set lowest $ceiling
+    foreach source [lsort -real -command {apply {{a b} {
+        expr {[dict get $a area] < [dict get $b area] ? -1 : [dict get $a area] > [dict get $b area] ? 1 : 0}}}} $found] {
+        if {[dict get $source gmid $nominal] < $lowest} {
+            lappend kept $source
+            set lowest [dict get $source gmid $nominal]
+        }
+    }
+    return $kept
+}
+
+# Print one design of the study
+proc ::avert::size::study_line {label design nominal} {
+    say [format "noise study: %s: source %s, M %d, VB capacitor %.3g pF, %.3g pF at OUT; %.1f uV at %s, area %+.0f um^2" \
+             $label [dict get $design text] [dict get $design m] [expr {[dict get $design cvb] * 1e12}] \
+             [expr {[dict get $design cout] * 1e12}] [expr {[dict get $design noise] * 1e6}] \
+             [dict get $design corner] [dict get $design area]]
+}
+
+# Noise study: the least-area change that meets -noise at every corner
+# The levers are a source of lower gm/ID from the tables, a larger mirror
+# ratio within the bias budget, a larger VB capacitor and a capacitor at OUT
+# that keeps the mid-code step within the settling limit at the corner with
+# the most resistance.
+proc ::avert::size::noise_study {job source resistor bias target nominal} {
+    variable wiring
+    variable unit_cell
+    variable array_share
+    variable block_share
+    set limit [dict get $job noise]
+    set corners [dict keys [dict get $job corners]]
+    set models [noise_models $job $source $resistor $bias $corners]
+    set base [noise_design $source $bias $job 0.0]
+    dict set base source $source
+
+    # Settling budget at the corner with the most resistance
+    set settle_row [::avert::corners::spec [dict get $job limits] settling]
+    if {![dict exists $settle_row unit] || [dict get $settle_row unit] ne "us"} {
+        error "the settling row of [dict get $job limits] is not given in us"
+    }
+    set r1_max 0.0
+    foreach corner $corners {
+        set r1_max [expr {max($r1_max, [dict get $resistor value $corner])}]
+    }
+    set settle [dict create limit [expr {[::avert::corners::bound [dict get $job limits] settling max] * 1e-6}] \
+                    r1 $r1_max units [expr {1 << [dict get $job fine]}] load [dict get $job load] wiring $wiring]
+
+    # Mirror ratio within the bias budget at the corner that draws the most
+    set ratio 0.0
+    dict for {corner figures} [dict get $bias checked] {
+        set ratio [expr {max($ratio, [dict get $figures iref] / ([dict get $bias design bias_m] * [dict get $job iunit]))}]
+    }
+    set m_max [expr {max([dict get $bias design bias_m], int(floor($::avert::bias::budget / ([dict get $job iunit] * $ratio))))}]
+
+    # Area of the parts that change
+    set area [dict create array $array_share \
+                  replica_rest [expr {[dict get $unit_cell cas_w] * [dict get $unit_cell cas_l] \
+                                          + [dict get $unit_cell sw_w] * [dict get $unit_cell sw_l]}] \
+                  rb [dict get $bias area resistor] cvb [dict get $bias area capacitor] \
+                  density [expr {[dict get $bias probe] / ($::avert::bias::cap_width * $::avert::bias::cap_length)}]]
+    if {[dict get $job cvb] <= 0} {
+        error "the noise study needs a VB capacitor to scale (-cvb above 0)"
+    }
+
+    # Sources: the sized one first
+    set sources [list [dict create gmid [dict get $source gmid] gate [dict get $base gate] text [dict get $base text] \
+                           source $source]]
+    set quieter [quieter_sources $job $source $target $nominal]
+    foreach candidate $quieter {
+        lappend sources [dict create gmid [dict get $candidate gmid] gate [dict get $candidate area] \
+                             text [source_text $candidate] source $candidate]
+    }
+    say [format "noise study: limit %.1f uV at %s; up to %.3g pF at OUT settles within %g %% of %g us at the\
+        corner with the most resistance; M up to %d within the %g uA bias budget" [expr {$limit * 1e6}] \
+             [join $corners {, }] [expr {[::avert::lownoise::largest_cout $settle] * 1e12}] \
+             [expr {100 * $::avert::lownoise::settle_share}] [expr {[dict get $settle limit] * 1e6}] $m_max \
+             [expr {$::avert::bias::budget * 1e6}]]
+    if {[llength $quieter]} {
+        say "noise study: [llength $quieter] sources of the tables meet sigma_u [percent $target] at a lower gm/ID,\
+            the lowest [format %.2f [dict get [lindex $quieter end] gmid $nominal]] at $nominal"
+    } else {
+        say "noise study: no source of the tables meets sigma_u [percent $target] at a lower gm/ID than\
+            [format %.2f [dict get $source gmid $nominal]] at $nominal"
+    }
+    set result [::avert::lownoise::study $models $base $sources $limit $settle $area $m_max]
+
+    # Report each corner of the sized design and of the proposal
+    set proposal [dict get $result proposal]
+    set shown [list sized [dict get $result base]]
+    if {$proposal ne ""} {
+        lappend shown proposal $proposal
+    } else {
+        lappend shown quietest [dict get $result quietest]
+    }
+    foreach {label design} $shown {
+        study_line $label $design $nominal
+        foreach corner $corners {
+            set at [dict merge $design [dict create gmid [dict get $design gmid $corner]]]
+            set figures [::avert::lownoise::estimate [dict get $models $corner] $at]
+            say [format "noise study:   %-7s units %.1f uV, VB line %.1f uV, resistors %.1f uV, total %.1f uV" $corner \
+                     {*}[lmap key {unit bias resistor total} {expr {[dict get $figures $key] * 1e6}}]]
+        }
+    }
+    set block [expr {$block_share + [dict get [expr {$proposal ne "" ? $proposal : [dict get $result quietest]}] area]}]
+    set area_limit [::avert::corners::bound [dict get $job limits] area max]
+    say [format "noise study: %d designs searched; the %s comes to about %.0f um^2 by the layout plan's shares,\
+        against the area row's %g um^2" [dict get $result searched] \
+             [expr {$proposal ne "" ? "proposal" : "quietest"}] $block $area_limit]
+    dict set result block $block
+    return $result
+}
+
+# MOS capacitor at OUT, sized like the VB capacitor at the full-scale output
+proc ::avert::size::output_capacitor {job target nominal} {
+    set definition [dict get $job corners $nominal]
+    set level [format %g [expr {[dict get $job vdd] - [dict get $job span]}]]
+    set folder [file join [dict get $job work] output_probe]
+    set lines [list "* avert size: capacitor probe at OUT at $nominal" \
+                   [string trimright [::avert::characterise::header $definition 0]] "VOUT out 0 $level"]
+    lappend lines {*}[::avert::bias::probe_lines out $::avert::bias::cap_width $::avert::bias::cap_length 1]
+    lappend lines .control op {*}[::avert::bias::probe_control] .endc .end
+    ::avert::ngspice::prepare $folder "[join $lines \n]\n"
+    ::avert::bias::simulate [list $folder] 1
+    set probe [lindex [::avert::ngspice::values $folder probe_c] 0]
+    set sized [::avert::bias::capacitor $target $probe $::avert::bias::cap_width $::avert::bias::cap_length]
+    say [format "noise study: nfet_01v8 %g/%g um gives %.4f pF at OUT %s V, so the OUT capacitor is %d x %s/%s um" \
+             $::avert::bias::cap_width $::avert::bias::cap_length [expr {$probe * 1e12}] $level \
+             [dict get $sized cvb_m] [dict get $sized cvb_w] [dict get $sized cvb_l]]
+    return [list cout_w [dict get $sized cvb_w] cout_l [dict get $sized cvb_l] cout_m [dict get $sized cvb_m]]
+}
+
 # Configuration text: the drawn values, then the recorded figures
-proc ::avert::size::config_text {job best values sigma_u sigma_r carry noise nominal bias} {
+proc ::avert::size::config_text {job best values sigma_u sigma_r carry noise nominal bias {study ""} {output {}}} {
     set source [dict get $best source]
     set resistor [dict get $best resistor]
     set lines [list "# written by [dict get $job command]"]
     lappend lines "# Unit source [source_text $source] by the fit." \
         "# Thesis rule sigma_u [expr {[dict get $best by_thesis] < 0 ? "none" : [percent [dict get $best by_thesis]]}],\
 yield rule [percent [dict get $best by_yield]]; units and resistors [format %.1f [dict get $best area]] um^2." \
-        "# Noise figures are the hand estimate at [dict get $noise corner] and full scale, with the VB line behind\
+        "# Noise figures are the hand estimate at [dict get $noise corner] and full scale, with the bias mirror's VB line behind\
 [format %g [expr {[dict get $job cvb] * 1e12}]] pF and a [format %g [expr {[dict get $job load] * 1e12}]] pF load." \
         [::avert::bias::comment $bias]
+    if {$study ne ""} {
+        set sized [dict get $study base]
+        lappend lines [format "# Noise study for %.1f uV: the sized design gave %.1f uV at %s; %s." \
+                           [expr {[dict get $study limit] * 1e6}] [expr {[dict get $sized noise] * 1e6}] \
+                           [dict get $sized corner] [expr {[dict get $study proposal] eq "" ? "nothing met it" : \
+                               [format "this design gives %.1f uV at %s for %+.0f um^2" \
+                                    [expr {[dict get $study proposal noise] * 1e6}] [dict get $study proposal corner] \
+                                    [dict get $study proposal area]]}]]
+    }
     set r1 [dict get $resistor value $nominal]
     foreach {key value} [list \
             block [dict get $job block] bits [dict get $job bits] fine [dict get $job fine] \
@@ -948,7 +1228,7 @@ yield rule [percent [dict get $best by_yield]]; units and resistors [format %.1f
             sw_w [dict get $values sw_w] sw_l [dict get $values sw_l] \
             res_w [format %g [dict get $values res_w]] res_l [format %.2f [dict get $values res_l]] \
             r1 [format %.1f $r1] v_cas [dict get $values v_cas] \
-            {*}[::avert::bias::values $bias] \
+            {*}[::avert::bias::values $bias] {*}$output \
             sigma_u [list {*}$sigma_u] sigma_r [list {*}$sigma_r] \
             carry_sigma_lsb [list {*}$carry] \
             noise_unit_uv [format %.1f [dict get $noise unit]] noise_bias_uv [format %.1f [dict get $noise bias]] \

@@ -75,9 +75,9 @@ The real jobs take longer. `make data` characterises the three devices at four c
 | Command | What it does | State |
 |---|---|---|
 | `./avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under build/data/sky130/ (doc/characterise.rst) | built |
-| `./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst) and writes the configuration (doc/size.rst) | built |
+| `./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst), estimates the noise and writes the configuration (doc/size.rst); with `-noise 100u` it also looks for the least-area change that meets a noise limit (doc/noise.rst) | built |
 | `./avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit and trim8_res | schematics built, other layouts open |
-| `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off, with the unit, bias and linearity benches (doc/linearity.rst) | built |
+| `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off, with the unit, bias, linearity, settling and noise benches (doc/linearity.rst, doc/settling.rst, doc/noise.rst) | built |
 
 `./avert help`, `./avert COMMAND -help` and `./avert COMMAND --help` print a command's options with their defaults. `make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables in data/sky130. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the committed views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
 
