@@ -194,7 +194,11 @@ ss_hot  10.23     2.74       3.11            3.58
 ======  ========  =========  ==============  ============
 
 The rest, under 1 s a run, is the bench itself. Most of it goes to reading
-the two listings, of 19286 lines each.
+the two listings, of 19286 lines each. In the CI run of commit 34d52f0
+(``bash .ci/run`` on a clean clone, 8 cores), the four runs of ``signoff
+run`` took 9.48 s (tt), 9.44 s (ss), 8.78 s (ff) and 8.65 s (ss_hot) by
+cpu_s, a mean of 9.09 s and 36 s in all, and gave the same figures as the
+table of results.
 
 Tests
 -----
@@ -238,7 +242,9 @@ and the settling row reaches 100 µV. You run it with::
 
     ./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -noise 100u -out build/study/trim8.tcl -work build/study
 
-It exits 1 and writes nothing. It searched 42 designs: the sized source
+It exits 1 and writes nothing, after 117 s of wall time on 8 cores (most
+of it the Monte Carlo confirmation that every ``avert size`` runs). It
+searched 42 designs: the sized source
 (no source of the tables reaches a lower gm/ID at the sized sigma_u of
 1.087 %), mirror ratios from 10 to 42 within the 1 µA bias budget, VB
 capacitors from 10 pF to 80 pF, and up to 1.17 pF on chip at OUT, which

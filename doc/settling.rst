@@ -131,6 +131,14 @@ The worst settle time, 0.770 µs at ss, meets the 2 µs row with a margin of
 0.031 µs, and its glitch is the larger. Of the CPU time, the transient takes
 11 to 13 s, the four plateaus about 3 s and the bench itself under 1 s.
 
+Cost
+----
+
+In the CI run of commit 34d52f0 (``bash .ci/run`` on a clean clone, 8
+cores), the four runs of ``signoff run`` took 11.56 s (tt), 10.82 s (ss),
+11.04 s (ff) and 9.40 s (ss_hot) by cpu_s, a mean of 10.71 s and 43 s in
+all, and none needed the fallback.
+
 Hand comparison
 ---------------
 

@@ -565,4 +565,25 @@ test corners-1.4 {a missing limits file fails} -body {
     avert::corners::read [file join [temporaryDirectory] none.toml]
 } -returnCodes error -match glob -result {limits file */none.toml can't be read: *}
 
+test corners-2.1 {a spec row gives its keys, and a bound its number} -body {
+    global limits
+    set row [avert::corners::spec $limits settling]
+    list [dict get $row figure] [dict get $row unit] [avert::corners::bound $limits settling max] \
+        [avert::corners::bound $limits area max] [avert::corners::bound $limits span min]
+} -result {settling.settle_us us 2 20000 0.45}
+
+test corners-2.2 {a missing row, a missing bound and a bound that is not a number fail} -body {
+    global limits
+    set path [makeFile "\[\[spec\]\]\nname = \"settling\"\nmax = \"two\"\n" words.toml]
+    set results {}
+    foreach call [list [list avert::corners::spec $limits nosuch] [list avert::corners::bound $limits settling min] \
+                      [list avert::corners::bound $path settling max]] {
+        catch $call message
+        lappend results [regsub {^.*/} $message {}]
+    }
+    join $results \n
+} -match glob -result {trim8.limits.toml has no \[\[spec\]\] row named nosuch
+trim8.limits.toml has no min
+words.toml gives max 'two', not a number}
+
 cleanupTests

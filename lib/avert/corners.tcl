@@ -5,17 +5,17 @@ namespace eval ::avert::corners {
     variable keys {name process vdd temp res cap}
 }
 
-# Read the [[corner]] tables of a limits file as a dict name -> corner
-proc ::avert::corners::read {path} {
-    variable keys
+# Read every table of one header in a TOML limits file
+# Returns a list of tables, each a list of key, value and line number
+# triples, the values as written.
+proc ::avert::corners::tables {path header} {
     if {[catch {open $path r} channel]} {
         error "limits file $path can't be read: $channel"
     }
     set text [::read $channel]
     close $channel
-
-    set corners [dict create]
-    set current ""
+    set tables {}
+    set current {}
     set inside 0
     set number 0
     foreach line [split $text \n] {
@@ -24,36 +24,47 @@ proc ::avert::corners::read {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-
-        # Table headers
         if {[string index $line 0] eq "\["} {
             if {$inside} {
-                set current [finish $corners $current $path]
-                dict set corners [dict get $current name] $current
+                lappend tables $current
             }
-            set current [dict create]
-            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set current {}
+            set inside [expr {$line eq $header}]
             continue
         }
         if {!$inside} {
             continue
         }
-
-        # Key and value inside a corner
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
             error "$path:$number: can't read '$line'"
         }
-        if {$key ni $keys} {
-            error "$path:$number: unknown corner key '$key'"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> bare]} {
-            set value $bare
-        } elseif {![string is double -strict $value]} {
-            error "$path:$number: value '$value' is neither a string nor a number"
-        }
-        dict set current $key $value
+        lappend current [list $key $value $number]
     }
     if {$inside} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# Read the [[corner]] tables of a limits file as a dict name -> corner
+proc ::avert::corners::read {path} {
+    variable keys
+    set corners [dict create]
+    foreach table [tables $path {[[corner]]}] {
+        set current [dict create]
+        foreach entry $table {
+            lassign $entry key value number
+            regsub {\s*#.*$} $value "" value
+            if {$key ni $keys} {
+                error "$path:$number: unknown corner key '$key'"
+            }
+            if {[regexp {^"([^"]*)"$} $value -> bare]} {
+                set value $bare
+            } elseif {![string is double -strict $value]} {
+                error "$path:$number: value '$value' is neither a string nor a number"
+            }
+            dict set current $key $value
+        }
         set current [finish $corners $current $path]
         dict set corners [dict get $current name] $current
     }
@@ -95,45 +106,16 @@ proc ::avert::corners::select {path names} {
     return $corners
 }
 
-# Read one [[spec]] row of a limits file as a dict of its plain keys
+# Read one [[spec]] row of a limits file as a dict of its keys
 # Lists and inline tables are kept as their text.
 proc ::avert::corners::spec {path name} {
-    if {[catch {open $path r} channel]} {
-        error "limits file $path can't be read: $channel"
-    }
-    set text [::read $channel]
-    close $channel
-    set rows {}
-    set current ""
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+    foreach table [tables $path {[[spec]]}] {
+        set row [dict create]
+        foreach entry $table {
+            lassign $entry key value
+            regexp {^"([^"]*)"$} $value -> value
+            dict set row $key $value
         }
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                lappend rows $current
-            }
-            set current [dict create]
-            set inside [expr {$line eq "\[\[spec\]\]"}]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            error "$path:$number: can't read '$line'"
-        }
-        regexp {^"([^"]*)"$} $value -> value
-        dict set current $key $value
-    }
-    if {$inside} {
-        lappend rows $current
-    }
-    foreach row $rows {
         if {[dict exists $row name] && [dict get $row name] eq $name} {
             return $row
         }

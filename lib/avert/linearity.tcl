@@ -1007,16 +1007,32 @@ proc ::avert::linearity::figures {plateaus settings} {
     return $result
 }
 
-# Printed lines of the figures, 'name = number'
-proc ::avert::linearity::report {figures} {
+# Printed lines of the figures, 'name = number', in the order of names
+proc ::avert::linearity::report {figures {names ""}} {
     variable printed
+    if {$names eq ""} {
+        set names $printed
+    }
     set lines {}
-    foreach name $printed {
+    foreach name $names {
         if {[dict exists $figures $name]} {
             lappend lines "$name = [format %.6g [dict get $figures $name]]"
         }
     }
     return [join $lines \n]
+}
+
+# Require every net that the bench probes in the block of a netlist
+# Returns the block's ports.
+proc ::avert::linearity::require_nets {netlist block nets schematic} {
+    set subckt [subckt $netlist $block]
+    foreach name [concat [dict get $nets probes] [dict get $nets lines]] {
+        if {![dict exists [dict get $subckt nets] [string tolower $name]]} {
+            error "the netlist $netlist has no net $name in $block, which the bench probes\
+                (labelled in $schematic)"
+        }
+    }
+    return [dict get $subckt ports]
 }
 
 # CPU time of this process so far (s), from /proc
@@ -1077,18 +1093,11 @@ proc ::avert::linearity::main {root arguments} {
             set header [file normalize [told SIGNOFF_HEADER]]
             set netlist [file normalize [told SIGNOFF_NETLIST]]
 
-            # Require every probed net in the netlist
-            set subckt [subckt $netlist $block]
-            foreach name [concat [dict get $nets probes] $lines] {
-                if {![dict exists [dict get $subckt nets] [string tolower $name]]} {
-                    error "the netlist $netlist has no net $name in $block, which the bench probes\
-                        (labelled in $schematic)"
-                }
-            }
+            set ports [require_nets $netlist $block $nets $schematic]
             set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
             puts stderr "linearity: $corner[expr {$seed eq "" ? "" : " seed $seed"}], sweeping\
                 [llength [codes]] codes in $folder"
-            set solved [solve $folder $header $netlist $settings [dict get $subckt ports] $lines]
+            set solved [solve $folder $header $netlist $settings $ports $lines]
             set plateaus [dict get $solved plateaus]
             write_table [file join $folder $table] $plateaus
             puts stderr [format "linearity: %d plateaus checked, %d codes by the fallback, %d recovered\

@@ -544,15 +544,7 @@ proc ::avert::noise::main {root arguments} {
         set nets [::avert::linearity::nets $schematic $fine [expr {[dict get $settings bits] - $fine}]]
         set lines [dict get $nets lines]
 
-        # Require every probed net in the netlist
-        set subckt [::avert::linearity::subckt $netlist $block]
-        foreach name [concat [dict get $nets probes] $lines] {
-            if {![dict exists [dict get $subckt nets] [string tolower $name]]} {
-                error "the netlist $netlist has no net $name in $block, which the bench probes\
-                    (labelled in $schematic)"
-            }
-        }
-        set ports [dict get $subckt ports]
+        set ports [::avert::linearity::require_nets $netlist $block $nets $schematic]
         set resistors [resistors $netlist $block xdut [port_map $ports]]
 
         # Check the resistors before any run

@@ -387,13 +387,7 @@ proc ::avert::settling::recheck {plateaus lines fine} {
 # Printed lines of the figures, 'name = number'
 proc ::avert::settling::report {figures} {
     variable printed
-    set lines {}
-    foreach name $printed {
-        if {[dict exists $figures $name]} {
-            lappend lines "$name = [format %.6g [dict get $figures $name]]"
-        }
-    }
-    return [join $lines \n]
+    return [::avert::linearity::report $figures $printed]
 }
 
 # Run the bench and print its figures
@@ -440,15 +434,7 @@ proc ::avert::settling::main {root arguments} {
             set header [file normalize [::avert::linearity::told SIGNOFF_HEADER]]
             set netlist [file normalize [::avert::linearity::told SIGNOFF_NETLIST]]
 
-            # Require every probed net in the netlist
-            set subckt [::avert::linearity::subckt $netlist $block]
-            foreach name [concat [dict get $nets probes] $lines] {
-                if {![dict exists [dict get $subckt nets] [string tolower $name]]} {
-                    error "the netlist $netlist has no net $name in $block, which the bench probes\
-                        (labelled in $schematic)"
-                }
-            }
-            set ports [dict get $subckt ports]
+            set ports [::avert::linearity::require_nets $netlist $block $nets $schematic]
 
             # Checked plateaus
             puts stderr "settling: $corner, solving the plateaus of codes [join $codes {, }] in $folder"
