@@ -338,9 +338,10 @@ size-2.x   the DNL and INL edges of one high or low coarse unit against a hand
 size-3.x   the yield Monte Carlo of 10^5 DACs against the reference
            probabilities (0.04, 0.980 and 0.944), within three standard errors
            of both draw counts
-size-4.x   the least-area pick in both orders, a source a hair above the
-           allowed sigma refused, the worst corner in both corner orders, and
-           a current that no table covers
+size-4.x   the least-area pick in both orders, whole numbers for -dnl and
+           -sigma read as real numbers, a source a hair above the allowed
+           sigma refused, the worst corner in both corner orders, and a
+           current that no table covers
 size-5.x   the fit against the confirmation at each corner (more than 10 % is
            a listed miss), the recorded carry sigma, R1 against a lone
            resistor in ngspice, and gm/ID against the source's own operating

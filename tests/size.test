@@ -165,6 +165,12 @@ test size-4.2 {no candidate fails} -body {
 set job [avert::size::options [list -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 \
                                     -out [file join $scratch cfg trim8.tcl]]]
 
+test size-4.2.1 {whole numbers for -dnl and -sigma give the carry budget of real division} -body {
+    set whole [avert::size::options [list -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 1 -sigma 3 -inl 2 \
+                                         -out [file join $scratch cfg trim8.tcl]]]
+    list [expr {[dict get $whole dnl] / [dict get $whole sigma]}] [dict get $whole inl]
+} -result {0.3333333333333333 2.0}
+
 test size-4.3 {a source a hair above the allowed sigma is refused} -body {
     set at [avert::size::source_at $job 0.73 44.895]
     set target [dict get $at worst]

@@ -192,7 +192,8 @@ proc ::avert::size::options {arguments} {
     ::avert::ngspice::check
 
     return [dict create bits $option(bits) fine $option(fine) coarse $option(coarse) \
-                iunit $iunit dnl $option(dnl) sigma $option(sigma) inl $option(inl) \
+                iunit $iunit dnl [expr {double($option(dnl))}] sigma [expr {double($option(sigma))}] \
+                inl [expr {double($option(inl))}] \
                 span $span samples $option(samples) yield $option(yield) \
                 corners $corners vdd $vdd tables $tables seed $option(seed) \
                 draws $option(draws) pairs $option(pairs) load $load cvb $cvb noise $noise limits $option(limits) data $option(data) \
@@ -229,7 +230,7 @@ proc ::avert::size::run {job} {
     # Carry budget by the thesis rule
     lassign [carry_factors $fine] source_factor resistor_factor
     set allowed [expr {[dict get $job dnl] / [dict get $job sigma]}]
-    say "carry budget: sigma_carry <= [dict get $job dnl]/[dict get $job sigma] = [format %.4f $allowed] LSB,\
+    say "carry budget: sigma_carry <= [format %g [dict get $job dnl]]/[format %g [dict get $job sigma]] = [format %.4f $allowed] LSB,\
         sigma_u x [format %.3f $source_factor] and sigma_R x [format %.3f $resistor_factor] summed as RMS"
 
     # Pass share that each DAC needs
@@ -239,7 +240,7 @@ proc ::avert::size::run {job} {
     set from_sigma [coverage [dict get $job sigma]]
     set need [expr {max($from_yield, $from_sigma)}]
     say "yield rule: $samples samples at [llength $corners] corners all pass with probability [dict get $job yield],\
-        so each DAC must pass with [format %.5f $from_yield]; the [dict get $job sigma] sigma block target\
+        so each DAC must pass with [format %.5f $from_yield]; the [format %g [dict get $job sigma]] sigma block target\
         is [format %.5f $from_sigma]; using [format %.5f $need]"
 
     # Lower bound of the source area, from the thesis rule without resistor error
@@ -409,6 +410,7 @@ proc ::avert::size::run {job} {
         dict set job bias_m [dict get $plan m]
         if {[dict get $plan text] ne [source_text $source]} {
             dict set best source [dict get $plan source]
+            dict set best area [expr {$units * [dict get $plan source area] + $resistors * [dict get $resistor area]}]
             set correction 1.0
             set sized 0
         }
