@@ -123,6 +123,8 @@ bias        transistors of the bias (xdut.xbias), the added R_B
             resistors and the heads of the R_B segments
 resistors   the added ladder resistors and the heads of the ladder units
 decoder     transistors of the decoder's standard cells (xdut.xdec)
+capacitor   the MOS capacitor at OUT (xdut.xmcout) that a low-noise
+            design of ``avert size -noise`` may add; trim8 has none
 input       Rin, which must add nothing
 ==========  ==========================================================
 

@@ -93,7 +93,7 @@ test noise-1.1 {the hand-written listing falls into its groups, sub-items left o
 
 test noise-1.2 {a transistor outside the four blocks falls into no group and fails} -body {
     judge stray {onoise_total.m.xdut.xspare.xm1.msky130_fd_pr__nfet_01v8 1.0e-09}
-} -returnCodes error -result {onoise_total.m.xdut.xspare.xm1.msky130_fd_pr__nfet_01v8 falls into no group (units, bias, resistors, decoder or input)}
+} -returnCodes error -result {onoise_total.m.xdut.xspare.xm1.msky130_fd_pr__nfet_01v8 falls into no group (units, bias, resistors, decoder, capacitor or input)}
 
 test noise-1.3 {a kit resistor in the array and an unknown element fall into no group} -body {
     set messages {}
@@ -102,7 +102,14 @@ test noise-1.3 {a kit resistor in the array and an unknown element fall into no 
         lappend messages $message
     }
     set messages
-} -result {{onoise_total_r.xdut.xarr.xr1.x0.rend1 falls into no group (units, bias, resistors, decoder or input)} {onoise_total_vextra falls into no group (units, bias, resistors, decoder or input)}}
+} -result {{onoise_total_r.xdut.xarr.xr1.x0.rend1 falls into no group (units, bias, resistors, decoder, capacitor or input)} {onoise_total_vextra falls into no group (units, bias, resistors, decoder, capacitor or input)}}
+
+test noise-1.3.1 {the capacitor at OUT of a low-noise design has a group of its own} -body {
+    set result [judge capacitor [list onoise_total 9.00001111e-06 \
+        onoise_total.m.xdut.xmcout.msky130_fd_pr__nfet_01v8 1.0e-09 \
+        onoise_total.m.xdut.xmcout.msky130_fd_pr__nfet_01v8.id 1.0e-09]]
+    list [groups $result] [format %.6g [expr {1e6 * [dict get $result capacitor]}]]
+} -result {{9.00001 8 4.00001 1 0.01 0 3.2} 0.001}
 
 test noise-1.4 {a listing without onoise_total fails} -body {
     judge no_total {onoise_total ""}

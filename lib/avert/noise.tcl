@@ -304,7 +304,7 @@ proc ::avert::noise::listing {path} {
 # Group of one contribution, by its name without the onoise_total prefix
 proc ::avert::noise::group {name} {
     if {[regexp {^\.m\.(xdut\.[^.]+)\.} $name -> place]} {
-        set groups {xdut.xarr units xdut.xbias bias xdut.xdec decoder}
+        set groups {xdut.xarr units xdut.xbias bias xdut.xdec decoder xdut.xmcout capacitor}
     } elseif {[regexp {^_r\.(xdut\.[^.]+)\.} $name -> place]} {
         set groups {xdut.xlad resistors xdut.xbias bias}
     } elseif {[regexp {^_rthermal_(ladder|bias)_\d+$} $name -> place]} {
@@ -334,7 +334,7 @@ proc ::avert::noise::classify {values} {
     if {$total <= 0} {
         error "onoise_total is $total V, not above zero"
     }
-    set power [dict create units 0.0 bias 0.0 resistors 0.0 decoder 0.0 input 0.0 rb 0.0]
+    set power [dict create units 0.0 bias 0.0 resistors 0.0 decoder 0.0 capacitor 0.0 input 0.0 rb 0.0]
     set largest {"" -1.0}
     dict for {name value} $values {
         if {[string match inoise_* $name] || $name eq "onoise_total"} {
@@ -367,7 +367,7 @@ proc ::avert::noise::classify {values} {
         }
         set group [group $short]
         if {$group eq ""} {
-            error "$name falls into no group (units, bias, resistors, decoder or input)"
+            error "$name falls into no group (units, bias, resistors, decoder, capacitor or input)"
         }
         dict set power $group [expr {[dict get $power $group] + $value * $value}]
         if {[string match _rthermal_bias_* $short]} {
@@ -384,7 +384,7 @@ proc ::avert::noise::classify {values} {
             [expr {sqrt([dict get $power input])}]]
     }
     set sum 0.0
-    foreach group {units bias resistors decoder input} {
+    foreach group {units bias resistors decoder capacitor input} {
         set sum [expr {$sum + [dict get $power $group]}]
     }
     set sum [expr {sqrt($sum)}]
