@@ -781,7 +781,7 @@ proc ::avert::linearity::solve {folder header netlist settings ports lines {visi
 # The nodes inside the kit's device models (m.NAME#body and the like) are
 # checked on every plateau but not kept, which makes the table a sixth as
 # large.
-proc ::avert::linearity::write_table {path plateaus} {
+proc ::avert::linearity::write_table {path plateaus {title "trim8 linearity plateaus, written by benches/linearity.tcl"}} {
     set columns {}
     dict for {code plateau} $plateaus {
         set names [lsort [lsearch -all -inline -not -glob [dict keys [dict get $plateau values]] m.*]]
@@ -791,7 +791,7 @@ proc ::avert::linearity::write_table {path plateaus} {
             error "the plateau of code $code has other nodes than the first"
         }
     }
-    set lines [list "# trim8 linearity plateaus, written by benches/linearity.tcl" "code method [join $columns]"]
+    set lines [list "# $title" "code method [join $columns]"]
     foreach code [lsort -integer [dict keys $plateaus]] {
         set plateau [dict get $plateaus $code]
         set row [list $code [dict get $plateau method]]
@@ -1054,39 +1054,54 @@ proc ::avert::linearity::told {name} {
     return $::env($name)
 }
 
+# Read a bench's options over their defaults
+# known is a dict of option and default; a bad option returns "" after a
+# message that names the bench.
+proc ::avert::linearity::options {bench arguments known} {
+    set given $known
+    if {[llength $arguments] % 2} {
+        puts stderr "$bench: option '[lindex $arguments end]' has no value"
+        return ""
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $known $option]} {
+            puts stderr "$bench: unknown option '$option' (known: [join [dict keys $known] {, }])"
+            return ""
+        }
+        dict set given $option $value
+    }
+    return $given
+}
+
+# Settings of a configuration at a corner, and the nets that its schematic labels
+# Returns a dict of settings, block, fine, schematic, nets and lines.
+proc ::avert::linearity::block {root config corner} {
+    set settings [settings $config $corner]
+    set block [dict get $settings block]
+    set fine [dict get $settings fine]
+    set schematic [file join $root xschem $block $block.sch]
+    set nets [nets $schematic $fine [expr {[dict get $settings bits] - $fine}]]
+    return [dict create settings $settings block $block fine $fine schematic $schematic nets $nets \
+                lines [dict get $nets lines]]
+}
+
 # Run the bench and print its figures
 # -read FOLDER checks an earlier run's table and simulates nothing.
 proc ::avert::linearity::main {root arguments} {
     variable table
-    set config [file join $root cfg trim8.tcl]
-    set folder ""
-    set corner ""
-    foreach {option value} $arguments {
-        switch -- $option {
-            -config {set config $value}
-            -read {set folder $value}
-            -corner {set corner $value}
-            default {
-                puts stderr "linearity: unknown option '$option' (known: -config, -read, -corner)"
-                return 2
-            }
-        }
-    }
-    if {[llength $arguments] % 2} {
-        puts stderr "linearity: option '[lindex $arguments end]' has no value"
+    set given [options linearity $arguments [list -config [file join $root cfg trim8.tcl] -read "" -corner ""]]
+    if {$given eq ""} {
         return 2
     }
+    set folder [dict get $given -read]
+    set corner [dict get $given -corner]
 
     try {
         if {$corner eq ""} {
             set corner [told SIGNOFF_CORNER]
         }
-        set settings [settings $config $corner]
-        set block [dict get $settings block]
-        set fine [dict get $settings fine]
-        set schematic [file join $root xschem $block $block.sch]
-        set nets [nets $schematic $fine [expr {[dict get $settings bits] - $fine}]]
-        set lines [dict get $nets lines]
+        set setup [block $root [dict get $given -config] $corner]
+        dict with setup {}
         set extra [dict create]
         if {$folder eq ""} {
             set folder [file normalize [told SIGNOFF_DIR]]

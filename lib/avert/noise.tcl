@@ -517,18 +517,8 @@ proc ::avert::noise::report {figures} {
 # Run the bench at one corner and print its figures
 proc ::avert::noise::main {root arguments} {
     variable codes
-    set config [file join $root cfg trim8.tcl]
-    foreach {option value} $arguments {
-        switch -- $option {
-            -config {set config $value}
-            default {
-                puts stderr "noise: unknown option '$option' (known: -config)"
-                return 2
-            }
-        }
-    }
-    if {[llength $arguments] % 2} {
-        puts stderr "noise: option '[lindex $arguments end]' has no value"
+    set given [::avert::linearity::options noise $arguments [list -config [file join $root cfg trim8.tcl]]]
+    if {$given eq ""} {
         return 2
     }
 
@@ -537,12 +527,8 @@ proc ::avert::noise::main {root arguments} {
         set folder [file normalize [::avert::linearity::told SIGNOFF_DIR]]
         set header [file normalize [::avert::linearity::told SIGNOFF_HEADER]]
         set netlist [file normalize [::avert::linearity::told SIGNOFF_NETLIST]]
-        set settings [::avert::linearity::settings $config $corner]
-        set block [dict get $settings block]
-        set fine [dict get $settings fine]
-        set schematic [file join $root xschem $block $block.sch]
-        set nets [::avert::linearity::nets $schematic $fine [expr {[dict get $settings bits] - $fine}]]
-        set lines [dict get $nets lines]
+        set setup [::avert::linearity::block $root [dict get $given -config] $corner]
+        dict with setup {}
 
         set ports [::avert::linearity::require_nets $netlist $block $nets $schematic]
         set resistors [resistors $netlist $block xdut [port_map $ports]]

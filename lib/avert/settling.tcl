@@ -361,13 +361,7 @@ proc ::avert::settling::read_wave {path} {
 
 # Write the table of checked plateaus, as the linearity bench does
 proc ::avert::settling::write_table {path plateaus} {
-    ::avert::linearity::write_table $path $plateaus
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set channel [open $path w]
-    puts -nonewline $channel [regsub {^[^\n]*\n} $text "# trim8 settling plateaus, written by benches/settling.tcl\n"]
-    close $channel
+    ::avert::linearity::write_table $path $plateaus "trim8 settling plateaus, written by benches/settling.tcl"
 }
 
 # Check recorded plateaus and require the bench's codes
@@ -399,35 +393,20 @@ proc ::avert::settling::main {root arguments} {
     variable wave
     variable low
     variable high
-    set config [file join $root cfg trim8.tcl]
-    set folder ""
-    set corner ""
-    foreach {option value} $arguments {
-        switch -- $option {
-            -config {set config $value}
-            -read {set folder $value}
-            -corner {set corner $value}
-            default {
-                puts stderr "settling: unknown option '$option' (known: -config, -read, -corner)"
-                return 2
-            }
-        }
-    }
-    if {[llength $arguments] % 2} {
-        puts stderr "settling: option '[lindex $arguments end]' has no value"
+    set given [::avert::linearity::options settling $arguments \
+                   [list -config [file join $root cfg trim8.tcl] -read "" -corner ""]]
+    if {$given eq ""} {
         return 2
     }
+    set folder [dict get $given -read]
+    set corner [dict get $given -corner]
 
     try {
         if {$corner eq ""} {
             set corner [::avert::linearity::told SIGNOFF_CORNER]
         }
-        set settings [::avert::linearity::settings $config $corner]
-        set block [dict get $settings block]
-        set fine [dict get $settings fine]
-        set schematic [file join $root xschem $block $block.sch]
-        set nets [::avert::linearity::nets $schematic $fine [expr {[dict get $settings bits] - $fine}]]
-        set lines [dict get $nets lines]
+        set setup [::avert::linearity::block $root [dict get $given -config] $corner]
+        dict with setup {}
         set extra [dict create]
         if {$folder eq ""} {
             set folder [file normalize [::avert::linearity::told SIGNOFF_DIR]]
