@@ -376,12 +376,15 @@ proc ::avert::size::run {job} {
                       src_stack [dict get $source stack]]]
         set bias [::avert::bias::size $job $cell $resistor $nominal ::avert::size::say]
 
-        # Noise estimate
+        # Noise estimate, at every corner for a noise limit
         set cout [expr {$plan eq "" ? 0.0 : [dict get $plan cout]}]
-        set noise [noise $job $source $resistor $bias $nominal $cout]
+        set models ""
+        if {[dict get $job noise] ne ""} {
+            set models [noise_models $job $source $resistor $bias $corners]
+        }
+        set noise [noise $job $source $resistor $bias $nominal $cout $models]
         if {$plan ne ""} {
-            lassign [::avert::lownoise::worst [noise_models $job $source $resistor $bias $corners] \
-                         [dict replace [noise_design $source $bias $job $cout] cout $cout]] corner total
+            lassign [::avert::lownoise::worst $models [noise_design $source $bias $job $cout]] corner total
             if {$total > [dict get $job noise]} {
                 error [format "the adopted design gives %.2f uV at %s with its bias sized again, above -noise %g V;\
                     nothing written" [expr {$total * 1e6}] $corner [dict get $job noise]]
@@ -393,7 +396,8 @@ proc ::avert::size::run {job} {
         }
 
         # Noise study, and the change it proposes
-        set study [noise_study $job $source $resistor $bias [expr {[dict get $best target] / $correction}] $nominal]
+        set study [noise_study $job $source $resistor $bias [expr {[dict get $best target] / $correction}] $nominal \
+                       $models]
         set plan [dict get $study proposal]
         if {$plan eq ""} {
             error "no design of the noise study meets -noise [format %g [dict get $job noise]] V; nothing written"
@@ -1012,11 +1016,14 @@ proc ::avert::size::noise_design {source bias job cout} {
 # The unit's spectrum, gm and gate capacitance come from .noise and .ac of one
 # unit; the VB line is the bias's mirror and R_B behind the VB capacitor and
 # every gate on the line; the output is R1 + R2 with the load and wiring.
-proc ::avert::size::noise {job source resistor bias corner {cout 0.0}} {
+proc ::avert::size::noise {job source resistor bias corner {cout 0.0} {models ""}} {
     variable band
     variable wiring
     variable charge
-    set model [dict get [noise_models $job $source $resistor $bias [list $corner]] $corner]
+    if {$models eq ""} {
+        set models [noise_models $job $source $resistor $bias [list $corner]]
+    }
+    set model [dict get $models $corner]
     set design [noise_design $source $bias $job $cout]
     dict set design gmid [dict get $source gmid $corner]
     set figures [::avert::lownoise::estimate $model $design]
@@ -1091,14 +1098,13 @@ proc ::avert::size::study_line {label design nominal} {
 # ratio within the bias budget, a larger VB capacitor and a capacitor at OUT
 # that keeps the mid-code step within the settling limit at the corner with
 # the most resistance.
-proc ::avert::size::noise_study {job source resistor bias target nominal} {
+proc ::avert::size::noise_study {job source resistor bias target nominal models} {
     variable wiring
     variable unit_cell
     variable array_share
     variable block_share
     set limit [dict get $job noise]
     set corners [dict keys [dict get $job corners]]
-    set models [noise_models $job $source $resistor $bias $corners]
     set base [noise_design $source $bias $job 0.0]
     dict set base source $source
 
