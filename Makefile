@@ -18,6 +18,7 @@ VIEWS := $(wildcard xschem/$(CONFIG)/*.sch xschem/$(CONFIG)/*.sym)
 
 DATA ?= data/sky130
 JOBS ?= $(shell nproc)
+TESTFLAGS ?=
 CHARACTERISE := ./avert characterise -out $(DATA) -jobs $(JOBS)
 FET_LISTS := -W '0.42 1 5' -L '1 2 5 15 45' -area '2 80' -mc 80
 RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
@@ -31,7 +32,7 @@ all: netlist gds
 
 # Run the unit tests
 test: netlist
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl $(TESTFLAGS)
 
 # Write the committed views from the configuration
 emit:

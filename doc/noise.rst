@@ -228,11 +228,14 @@ res_xhigh_po in the array each fail, naming the cause.
 A chain of eight ladder units (tests/cases/noise/chain.spice) into 1 pF
 with the bench's thermal resistors gives 60.68 µV against 60.84 µV for kT/C
 through its pole, and 2.40 µV from the kit's heads alone. The bench at tt
-prints every figure, its units and its total lie within 20 % of the hand
-model of ``avert size`` (the keys noise_unit_uv and noise_uv of the
-configuration), code 0 agrees with the chain within 3 %, and the groups add
-up to the total. A netlist with the line C5 renamed ends the run naming the
-net, and a run without the SIGNOFF variables fails.
+prints every figure, and its units, bias, resistors and total each lie
+within 20 % of the hand model of ``avert size`` (the keys noise_unit_uv,
+noise_bias_uv, noise_res_uv and noise_uv of the configuration). The same
+comparison with the bias and resistor figures swapped must fail for those
+two and pass for the units and the total, so a bench that mixes up the two
+groups fails the tests. Code 0 agrees with the chain within 3 %, and the
+groups add up to the total. A netlist with the line C5 renamed ends the run
+naming the net, and a run without the SIGNOFF variables fails.
 
 Low-noise sizing
 ----------------

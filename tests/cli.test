@@ -88,22 +88,22 @@ test cli-3.1 {emit writes every view, each naming its command} -body {
 
 test cli-3.2 {emitting twice gives the same bytes} -body {
     set folder [scratch twice]
-    run emit -config $config -xschem $folder/a -magic $folder/a
+    set codes [lindex [run emit -config $config -xschem $folder/a -magic $folder/a] 0]
     set first {}
     foreach file [lsort [glob -directory $folder/a *]] {
         set channel [open $file rb]
         lappend first [read $channel]
         close $channel
     }
-    run emit -config $config -xschem $folder/a -magic $folder/a
+    lappend codes [lindex [run emit -config $config -xschem $folder/a -magic $folder/a] 0]
     set second {}
     foreach file [lsort [glob -directory $folder/a *]] {
         set channel [open $file rb]
         lappend second [read $channel]
         close $channel
     }
-    expr {$first eq $second && [llength $first] == 18}
-} -result 1
+    list $codes [expr {$first eq $second && [llength $first] == 18}]
+} -result {{0 0} 1}
 
 test cli-3.3 {a failed write leaves no partial views} -body {
     set folder [scratch partial]

@@ -447,15 +447,36 @@ test noise-6.2 {the bench at tt prints every figure} -body {
     list $code [dict keys $figures]
 } -result {0 {noise_uv noise_unit_uv noise_res_uv noise_bias_uv noise_rb_uv noise_decoder_uv noise_zero_uv cpu_s fallback_codes}}
 
-test noise-6.3 {the units and the total agree with the hand model of avert size within 20 %} -body {
-    set hand [::avert::config::read $config]
-    set unit [expr {[dict get $figures noise_unit_uv] / [dict get $hand noise_unit_uv]}]
-    set whole [expr {[dict get $figures noise_uv] / [dict get $hand noise_uv]}]
-    progress [format "units %.1f uV against %.1f uV by hand, total %.1f uV against %.1f uV" \
-        [dict get $figures noise_unit_uv] [dict get $hand noise_unit_uv] \
-        [dict get $figures noise_uv] [dict get $hand noise_uv]]
-    list [expr {abs($unit - 1) < 0.2}] [expr {abs($whole - 1) < 0.2}]
-} -result {1 1}
+# Keys of the printed groups and of their hand values in the configuration
+set hand_keys {units noise_unit_uv bias noise_bias_uv resistors noise_res_uv total noise_uv}
+
+# Tell for each group whether the printed figure lies within 20 % of its hand value
+proc against_hand {figures hand} {
+    global hand_keys
+    set result [dict create]
+    foreach {group key} $hand_keys {
+        set ratio [expr {[dict get $figures $key] / [dict get $hand $key]}]
+        dict set result $group [expr {abs($ratio - 1) < 0.2}]
+    }
+    return $result
+}
+
+set hand [::avert::config::read $config]
+
+test noise-6.3 {units, bias, resistors and total agree with the hand model of avert size within 20 %} -body {
+    foreach {group key} $hand_keys {
+        progress [format "%s %.2f uV against %.1f uV by hand, ratio %.3f" $group \
+            [dict get $figures $key] [dict get $hand $key] \
+            [expr {[dict get $figures $key] / [dict get $hand $key]}]]
+    }
+    against_hand $figures $hand
+} -result {units 1 bias 1 resistors 1 total 1}
+
+test noise-6.3.1 {the bias and resistor figures swapped fail, units and total still pass} -body {
+    set swapped [dict merge $figures [dict create \
+        noise_res_uv [dict get $figures noise_bias_uv] noise_bias_uv [dict get $figures noise_res_uv]]]
+    against_hand $swapped $hand
+} -result {units 1 bias 0 resistors 0 total 1}
 
 test noise-6.4 {at code 0 only the ladder is left, as in the lone chain} -body {
     set chain $::chain_noise
