@@ -91,12 +91,15 @@ A plateau that the sweep does not reach, or that fails a check, is solved
 again alone. A transient with backward Euler (``method=gear maxord=1
 trtol=1000``) starts from the last accepted plateau, whose node voltages
 become its initial condition, switches the inputs to the refused code in
-20 ns and is read after 50 µs. Its end point is checked like any plateau.
-The sweep then goes on from there, with the transient's node voltages as
-nodesets of its first point. A code 0 that the first sweep does not reach
-is solved by a transient of 200 µs from a supply ramp of 10 µs. A run
-whose fallback fails a check prints no figure and exits non-zero, naming
-the code, the node and the value.
+20 ns and is read after 50 µs. It must write a rawfile whose last point
+lies within 0.1 % of that stop time, and its end point is checked like any
+plateau. The sweep then goes on from there, with the transient's node
+voltages as nodesets of its first point. A code 0 that the first sweep does
+not reach is solved by a transient of 200 µs from a supply ramp of 10 µs. A
+run whose fallback fails a check prints no figure and exits non-zero,
+naming the code, the node and the value. ngspice 45 exits 1 after an
+aborted transient, and the run then ends naming the aborted analysis and
+the log.
 
 Figures
 -------
@@ -259,6 +262,53 @@ signoff's start-up lines within 1 µV, and the cold points pass the checks.
 All 256 codes of tt sample 5, swept at transistor level, give the DNL and
 INL of the behavioural loop within 0.01 LSB, and the same comparison
 catches a swapped fine weight and a coarse weight of the wrong sense.
+
+The figures behind the rows dnl, inl, monotonic, carry_sigma and
+carry_agreement are held to hand values within 1e-6 LSB on tables of OUT
+built for the purpose (tests/cases/linearity/hand, written by make.tcl
+there). OUT falls from 1.8 V by 2 mV for each unit of weight, and each table
+takes the place of OUT in the recorded table, so every plateau check still
+passes. carry_ratio takes a carry sigma of 0.2 LSB from a test copy of the
+configuration.
+
+=====================  ==============================  ==============================
+Case                   Weights                         Hand figures (LSB)
+=====================  ==============================  ==============================
+carry_miss             ideal, OUT at 63 up 0.25        carry_agree_lsb 0.25
+carry_pair_a, _b       ideal, carries at 39 and 199    carry_agree_lsb 0.30 in both
+                       off by 0.10 and 0.30            orders
+coarse_7p4             segment 16 of 7.4               DNL 0.599057, INL 0.299528,
+                                                       least step 0.400943,
+                                                       carry_ratio −2.995283
+coarse_8p6             segment 16 of 8.6               DNL 0.596244, INL 0.298122,
+                                                       least step 0.997653,
+                                                       carry_ratio 2.981221
+carry_step             segments 16 and 17 of 8.3       carry_ratio 1.5, DNL 0.3,
+                       and 7.7                         INL 0.3, least step 0.7
+bow_above, bow_below   segment k of 8 ± 0.01 (k − 16)  INL 1.2, DNL 0.15,
+                                                       least step 0.85
+=====================  ==============================  ==============================
+
+The bench's -read path prints the same figures. Three deliberate test bugs
+in tests/faults, each applied to a copy of the bench, must move a figure by
+more than 0.01 on its case. With linearity_carry_self.patch (each
+behavioural carry taken from the measured plateaus) carry_miss gives
+carry_agree_lsb 0. With linearity_abs_dropped.patch (DNL and INL without
+abs()) coarse_7p4 gives DNL 0.0024 and bow_above gives INL 0. With
+linearity_carry_offset.patch (carry_ratio without its 1 LSB) carry_step
+gives 6.5.
+
+The fallback's own checks are tested with a stand-in ngspice
+(tests/cases/standin/ngspice), which answers each kind of deck with a log,
+a rawfile and an exit code of the case. The sweep stops before its first
+point, so code 0 goes to the cold fallback, which the stand-in answers with
+the code 0 plateau of the recorded table and a log of
+tests/cases/linearity/fallback. A transient that ngspice 45 aborts (exit 1),
+one that stops at 37 µs and exits 0, one 0.11 % short of its stop time, one
+without a rawfile, a rawfile without points, a rawfile one value short and
+an end point with a decoder line at mid-rail each end the run non-zero with
+their message and print no figure. A transient 0.09 % short of its stop is
+taken for code 0.
 
 The fallback is tested on ff sample 4 with the one-step sweep of the first
 bench, which tests/faults/linearity_one_step.patch (a deliberate test bug)

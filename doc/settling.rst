@@ -174,11 +174,21 @@ interpolated from either side of the band, a trace that leaves the band at
 10.2 µs and is measured from its entry at 10.275 µs, a trace that never
 settles, traces that end 0.49 LSB out (passes) and 0.51 LSB out (fails),
 unequal settle times and glitches in both orders (the worse is reported
-either way), too few samples and a value that is not a number. Through the
-bench's -read path it checks the printed figures, and that a trace that
-never settles, a trace 0.3 LSB from its plateau at the end, a missing trace,
-a garbled trace and a plateau with a decoder line at mid-rail each fail
-without a figure.
+either way), too few samples, a window without samples and a value that is
+not a number. Through the bench's -read path it checks the printed figures,
+and that a trace that never settles, traces 0.3 and 0.11 LSB from their
+plateau at the end, a trace cut at 40 µs, a trace that stops 31 ns before
+the window's end, a missing trace, a garbled trace and a plateau with a
+decoder line at mid-rail each fail without a figure. Traces 0.09 LSB from
+their plateau and 29 ns short of the window's end pass.
+
+A stand-in ngspice (tests/cases/standin/ngspice) runs the bench's own path
+without a simulation. It answers the sweep with the four plateaus of
+plateaus.txt and the transient with a hand-made trace of OUT, every other
+node at the plateau of its code. The clean trace gives the figures of the
+-read path, and a trace cut at 40 µs fails on the window's end. A decoder
+line at mid-rail at the end of the step up and VB at 2.5 V at the end of
+the step down each fail the end-point checks.
 
 On build/netlist/trim8.spice it runs the bench at tt and holds both settle
 times within 15 % of the hand figure and the window ends to the plateaus of

@@ -280,6 +280,303 @@ test linearity-2.20 {a schematic without a decoder line fails} -body {
     ::avert::linearity::nets $path 3 5
 } -returnCodes error -match glob -result {*labels the net CB9X, which the linearity bench does not know}
 
+# Make a copy of the project with a test patch applied
+proc patched_copy {name patch} {
+    global root scratch
+    set copy [file join $scratch $name-root]
+    file delete -force $copy
+    file mkdir [file join $copy xschem]
+    foreach part {benches lib cfg} {
+        file copy [file join $root $part] [file join $copy $part]
+    }
+    file copy [file join $root xschem trim8] [file join $copy xschem trim8]
+    exec patch -d $copy -p1 -i [file join $root tests faults $patch]
+    return $copy
+}
+
+# The configuration with a carry sigma of 0.2 LSB at every corner
+set sigma_config [file join $scratch sigma.tcl]
+set channel [open [file join $root cfg trim8.tcl] r]
+set text [read $channel]
+close $channel
+if {![regsub -line {^carry_sigma_lsb .*$} $text "carry_sigma_lsb {tt 0.2 ss 0.2 ff 0.2 ss_hot 0.2}" text]} {
+    error "cfg/trim8.tcl has no carry_sigma_lsb line"
+}
+set channel [open $sigma_config w]
+puts -nonewline $channel $text
+close $channel
+set sigma_settings [::avert::linearity::settings $sigma_config tt]
+
+# The recorded table with OUT from a hand-built case of tests/cases/linearity/hand
+# The other columns stay those of the recorded tt run, so every plateau
+# check still passes.
+proc hand_case {name} {
+    global cases scratch
+    set path [file join $cases hand $name.txt]
+    set channel [open $path r]
+    set rows [lsearch -all -inline -not -regexp [split [string trim [read $channel]] \n] {^#}]
+    close $channel
+    if {[lindex $rows 0] ne "code out"} {
+        error "$path has the columns '[lindex $rows 0]', expected 'code out'"
+    }
+    set plateaus [::avert::linearity::read_table [file join $cases good plateaus.txt]]
+    set codes {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row code out
+        dict set plateaus $code values out $out
+        lappend codes $code
+    }
+    if {$codes ne [::avert::linearity::codes]} {
+        error "$path does not hold the bench's 67 codes in order"
+    }
+    set folder [file join $scratch hand-$name]
+    file delete -force $folder
+    file mkdir $folder
+    ::avert::linearity::write_table [file join $folder plateaus.txt] $plateaus
+    return $folder
+}
+
+# Figures of a hand-built case, computed in this process
+proc hand_figures {name} {
+    global sigma_settings
+    set plateaus [::avert::linearity::read_table [file join [hand_case $name] plateaus.txt]]
+    return [::avert::linearity::figures [::avert::linearity::plateau_points $plateaus] $sigma_settings]
+}
+
+# Figures that miss their hand values by more than the tolerance
+# Returns a list of name, figure and hand value for each miss.
+proc misses {figures hand {tolerance 1e-6}} {
+    set result {}
+    foreach {name value} $hand {
+        if {![dict exists $figures $name]} {
+            lappend result $name missing $value
+        } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+            lappend result $name [dict get $figures $name] $value
+        }
+    }
+    return $result
+}
+
+# Printed figures of an output, as a dict
+proc printed_values {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Hand values of each case, worked out below
+set hand [dict create]
+
+# carry_miss: OUT at code 63 sits 0.25 LSB above the weights' value, so the
+# measured carry 63 to 64 is 1.25 LSB against the behavioural 1 LSB. The end
+# points keep the run's LSB at 2 mV and the weights are ideal.
+dict set hand carry_miss {carry_agree_lsb 0.25 dnl_lsb 0.0 inl_lsb 0.0 min_step_lsb 1.0 carry_ratio 0.0}
+
+# carry_pair_a and _b: carries at 39 and 199 off by 0.10 and 0.30 LSB, in
+# both orders; the worse is 0.30 either way.
+dict set hand carry_pair_a {carry_agree_lsb 0.30 dnl_lsb 0.0 inl_lsb 0.0}
+dict set hand carry_pair_b {carry_agree_lsb 0.30 dnl_lsb 0.0 inl_lsb 0.0}
+
+# coarse_7p4: the end points close to 254.4 units, so the LSB is 254.4/255
+# units. The step 127 to 128 is 7.4 - 7 = 0.4 units, 0.4 x 255/254.4 LSB,
+# the least step, and DNL is 1 less that. INL peaks at 127 and 128, where
+# the transfer leaves the line by 127 x 0.6/254.4 LSB. The mid-code carry
+# is that step, so carry_ratio is (step - 1) / 0.2.
+set step [expr {0.4 * 255 / 254.4}]
+dict set hand coarse_7p4 [list min_step_lsb $step dnl_lsb [expr {1 - $step}] \
+    inl_lsb [expr {127 * 0.6 / 254.4}] carry_ratio [expr {($step - 1) / 0.2}] carry_agree_lsb 0.0]
+
+# coarse_8p6: 255.6 units, a step of 1.6 x 255/255.6 LSB at 127 to 128,
+# every other step 255/255.6 LSB, and INL 127 x 0.6/255.6 LSB.
+set step [expr {1.6 * 255 / 255.6}]
+dict set hand coarse_8p6 [list min_step_lsb [expr {255 / 255.6}] dnl_lsb [expr {$step - 1}] \
+    inl_lsb [expr {127 * 0.6 / 255.6}] carry_ratio [expr {($step - 1) / 0.2}] carry_agree_lsb 0.0]
+
+# carry_step: segments 16 and 17 of 8.3 and 7.7 units keep the end points,
+# so the LSB is one unit. The steps 127 to 128 and 135 to 136 are 1.3 and
+# 0.7 LSB, and codes 128 to 135 lie 0.3 LSB below the line. carry_ratio is
+# 0.3 / 0.2.
+dict set hand carry_step {carry_ratio 1.5 dnl_lsb 0.3 inl_lsb 0.3 min_step_lsb 0.7 carry_agree_lsb 0.0}
+
+# bow_above and bow_below: segment k weighs 8 +- 0.01 (k - 16), which keeps
+# the end points. After m segments the transfer leaves the line by
+# 0.01 m (31 - m) / 2 LSB, 1.2 LSB at m = 15 and 16 (codes 120 to 135), on
+# opposite sides in the two cases. The outer carries are 1 -+ 0.15 LSB and
+# the mid-code carry is 1 LSB.
+foreach name {bow_above bow_below} {
+    dict set hand $name {inl_lsb 1.2 dnl_lsb 0.15 min_step_lsb 0.85 carry_ratio 0.0 carry_agree_lsb 0.0}
+}
+
+test linearity-4.1 {a carry 0.25 LSB off the behavioural one gives carry_agree_lsb 0.25} -body {
+    progress "figures of the hand-built cases in tests/cases/linearity/hand"
+    misses [hand_figures carry_miss] [dict get $hand carry_miss]
+} -result {}
+
+test linearity-4.2 {the worse of two carry errors is kept in both orders} -body {
+    list [misses [hand_figures carry_pair_a] [dict get $hand carry_pair_a]] \
+        [misses [hand_figures carry_pair_b] [dict get $hand carry_pair_b]]
+} -result {{} {}}
+
+test linearity-4.3 {a coarse weight of 7.4 LSB gives a short step and a negative DNL of 0.599 LSB} -body {
+    misses [hand_figures coarse_7p4] [dict get $hand coarse_7p4]
+} -result {}
+
+test linearity-4.4 {a coarse weight of 8.6 LSB gives a long step and a DNL of 0.596 LSB} -body {
+    misses [hand_figures coarse_8p6] [dict get $hand coarse_8p6]
+} -result {}
+
+test linearity-4.5 {a 127 to 128 step of 1.3 LSB against a sigma of 0.2 LSB gives carry_ratio 1.5} -body {
+    misses [hand_figures carry_step] [dict get $hand carry_step]
+} -result {}
+
+test linearity-4.6 {a transfer bowed 1.2 LSB to either side of its line gives INL 1.2 LSB} -body {
+    list [misses [hand_figures bow_above] [dict get $hand bow_above]] \
+        [misses [hand_figures bow_below] [dict get $hand bow_below]]
+} -result {{} {}}
+
+test linearity-4.7 {the bench's -read path prints the hand figures of every case} -body {
+    progress "hand-built cases through benches/linearity.tcl -read"
+    set result {}
+    dict for {name values} $hand {
+        lassign [bench -read [hand_case $name] -corner tt -config $sigma_config] code output
+        # Six significant digits are printed
+        lappend result $name $code [misses [printed_values $output] $values 1e-5]
+    }
+    set result
+} -result {carry_miss 0 {} carry_pair_a 0 {} carry_pair_b 0 {} coarse_7p4 0 {} coarse_8p6 0 {} carry_step 0 {} bow_above 0 {} bow_below 0 {}}
+
+# Figures of a hand-built case from a patched copy of the bench
+proc patched_read {patch name} {
+    global sigma_config
+    set copy [patched_copy [file rootname $patch] $patch]
+    set code [catch {exec [info nameofexecutable] [file join $copy benches linearity.tcl] \
+        -read [hand_case $name] -corner tt -config $sigma_config 2>@1} output]
+    if {$code} {
+        error "the patched bench failed on $name: $output"
+    }
+    return [printed_values $output]
+}
+
+# Whether a patched figure differs from its hand value by more than 0.01
+proc differs {figures name hand} {
+    set value [dict get $figures $name]
+    progress "patched: $name = $value against $hand by hand"
+    expr {abs($value - $hand) > 0.01}
+}
+
+test linearity-4.8 {the test bug that builds each carry from the measured plateaus changes carry_agree_lsb} -body {
+    progress "hand-built cases through patched copies of the bench (tests/faults)"
+    set figures [patched_read linearity_carry_self.patch carry_miss]
+    differs $figures carry_agree_lsb 0.25
+} -result 1
+
+test linearity-4.9 {the test bug that drops abs() from DNL and INL changes both on one-sided errors} -body {
+    set short [patched_read linearity_abs_dropped.patch coarse_7p4]
+    set bowed [patched_read linearity_abs_dropped.patch bow_above]
+    list [differs $short dnl_lsb [dict get $hand coarse_7p4 dnl_lsb]] [differs $bowed inl_lsb 1.2]
+} -result {1 1}
+
+test linearity-4.10 {the test bug that leaves the 1 LSB out of carry_ratio changes it} -body {
+    set figures [patched_read linearity_carry_offset.patch carry_step]
+    differs $figures carry_ratio 1.5
+} -result 1
+
+source [file join $root tests standin.tcl]
+
+# Plateau of code 0 in the recorded table
+set zero [dict get [::avert::linearity::read_table [file join $cases good plateaus.txt]] 0 values]
+
+# Run the bench with the stand-in ngspice replaying a fallback case
+# The sweep stops before its first point and writes no rawfile, so code 0
+# goes to the cold fallback, which the stand-in answers with the case's log
+# and exit code and a rawfile of the code 0 plateau at the times 0, stop/2
+# and stop. changes are node and value pairs at the last point, and cut
+# drops bytes from the rawfile's end; a stop of "" leaves no rawfile and one
+# of "none" gives a rawfile without points.
+proc fallback_case {name log status stop {changes {}} {cut 0}} {
+    global root scratch cases zero
+    set case [::standin::case [file join $scratch standin-$name]]
+    file copy [file join $cases aborted sweep.log] [file join $case sweep.log]
+    file copy [file join $cases fallback $log] [file join $case fallback.log]
+    set channel [open [file join $case fallback.status] w]
+    puts $channel $status
+    close $channel
+    if {$stop ne ""} {
+        set rows {}
+        if {$stop ne "none"} {
+            foreach time [list 0.0 [expr {$stop / 2}] $stop] {
+                set values $zero
+                if {$time == $stop} {
+                    set values [dict merge $values $changes]
+                }
+                lappend rows [concat $time [dict values $values]]
+            }
+        }
+        set path [file join $case fallback.raw]
+        ::standin::rawfile $path "$name, written by tests/linearity.test" "Transient Analysis" \
+            [concat time [dict keys $zero]] $rows
+        if {$cut} {
+            file stat $path stat
+            set channel [open $path r+]
+            chan truncate $channel [expr {$stat(size) - $cut}]
+            close $channel
+        }
+    }
+
+    ::standin::bench $case [file join $root benches linearity.tcl] [file join $root build netlist trim8.spice]
+}
+
+# Whether an output is a failure of the bench with a message and no figure
+proc refused {run pattern} {
+    lassign $run code output calls
+    list $code [regexp -- $pattern $output] [printed $output] $calls
+}
+
+test linearity-5.1 {a fallback transient that ngspice 45 aborts, exiting 1, fails naming the abort} -body {
+    progress "fallback transients replayed by the stand-in ngspice of tests/cases/standin"
+    set run [fallback_case aborted aborted.log 1 37e-6]
+    progress "aborted case: [regsub {^linearity: } [lindex [split [lindex $run 1] \n] end] {}]"
+    refused $run {linearity: ngspice failed: tran simulation\(s\) aborted \(see \S+/fallback1/run.log\)}
+} -result {1 1 {} {sweep fallback}}
+
+test linearity-5.2 {a fallback transient that stops at 37 us and exits 0 fails on its stop time} -body {
+    refused [fallback_case stopped stopped.log 0 37e-6] \
+        {linearity: code 0: the fallback transient stopped at 3.7e-05 s of 0.0002 s, and no method is left}
+} -result {1 1 {} {sweep fallback}}
+
+test linearity-5.3 {a fallback transient 0.11 % short of its stop fails and one 0.09 % short is taken} -body {
+    # Code 0 from the one 0.09 % short is taken, the next sweep stops again
+    # and the bench goes on to code 1, whose fallback the stand-in answers
+    # with the same rawfile
+    set past [fallback_case stop_past finished.log 0 199.78e-6]
+    set inside [fallback_case stop_inside finished.log 0 199.82e-6]
+    list {*}[refused $past {code 0: the fallback transient stopped at 0.00019978 s of 0.0002 s}] \
+        {*}[refused $inside {linearity: the sweep refused code 1 \(the sweep wrote no rawfile\); solving it by a transient}]
+} -result {1 1 {} {sweep fallback} 1 1 {} {sweep fallback sweep fallback}}
+
+test linearity-5.4 {a fallback transient that writes no rawfile fails} -body {
+    refused [fallback_case no_rawfile no_rawfile.log 0 ""] \
+        {linearity: code 0: the fallback transient wrote no rawfile, and no method is left \(the sweep: the sweep wrote no rawfile\)}
+} -result {1 1 {} {sweep fallback}}
+
+test linearity-5.5 {a fallback rawfile without a time point fails} -body {
+    refused [fallback_case no_point finished.log 0 none] \
+        {linearity: code 0: the fallback transient's rawfile holds no time point, and no method is left}
+} -result {1 1 {} {sweep fallback}}
+
+test linearity-5.6 {a fallback transient whose end point fails the checks fails too} -body {
+    refused [fallback_case failed_too finished.log 0 200e-6 {xdut.c16 0.9}] \
+        {linearity: code 0: decoder line C16 at 0.9 V, more than 10 % of VDD from the VSS rail; the fallback transient failed it too, and no method is left}
+} -result {1 1 {} {sweep fallback}}
+
+test linearity-5.7 {a fallback rawfile cut short by one value fails} -body {
+    refused [fallback_case garbled finished.log 0 200e-6 {} 8] {linearity: \S+/fallback1/run.raw holds \d+ bytes of values, expected \d+}
+} -result {1 1 {} {sweep fallback}}
+
 # Write a model header for a corner, with mismatch where a seed is given
 proc header {folder corner seed} {
     set process [dict get {tt tt ss ss ff ff ss_hot ss} $corner]
@@ -510,15 +807,8 @@ test linearity-3.9 {the comparison catches a swapped fine weight and a coarse we
 
 # Run the bench from a copy of the project with a test patch applied
 proc patched {name patch corner seed} {
-    global root scratch
-    set copy [file join $scratch $name-root]
-    file delete -force $copy
-    file mkdir [file join $copy xschem]
-    foreach part {benches lib cfg} {
-        file copy [file join $root $part] [file join $copy $part]
-    }
-    file copy [file join $root xschem trim8] [file join $copy xschem trim8]
-    exec patch -d $copy -p1 -i [file join $root tests faults $patch]
+    global root
+    set copy [patched_copy $name $patch]
     set saved $root
     set root $copy
     try {

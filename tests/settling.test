@@ -151,6 +151,10 @@ test settling-1.8 {a trace that never leaves the band settles at once} -body {
     ::avert::settling::extract $pairs 0.0 0.0 1.0
 } -result {settle 0.0 glitch 0.2}
 
+test settling-1.9 {a trace with no sample in a window fails} -body {
+    ::avert::settling::window {0.0 1.5 1e-6 1.5} $down $stop
+} -returnCodes error -result {the trace holds no sample from 3.2e-05 s to the window's end at 6.2e-05 s}
+
 test settling-2.1 {a recorded clean trace gives every figure but the CPU} -body {
     progress "figures of hand-made traces through the bench"
     lassign [bench -read [recorded clean] -corner tt] code output
@@ -230,6 +234,28 @@ test settling-2.9 {the deck steps the inputs from 127 to 128 and back from the p
         [catch {::avert::settling::deck h n $settings $ports [dict create code 128 values {}]}]
 } -result {1 1 1 1 1 1 1 1}
 
+test settling-2.10 {a trace cut at 40 us, in the second window, fails and prints no figure} -body {
+    lassign [bench -read [recorded cut] -corner tt] code output
+    list $code [regexp {^settling: the trace stops at 4e-05 s, short of the window's end at 6.2e-05 s$} $output] \
+        [printed $output]
+} -result {1 1 {}}
+
+test settling-2.11 {a trace may stop 29 ns before the window's end but not 31 ns} -body {
+    # The last sample must lie within 0.1 % of the 30 us window of its end
+    lassign [bench -read [recorded short_inside] -corner tt] inside_code inside
+    lassign [bench -read [recorded short_past] -corner tt] past_code past
+    list $inside_code [dict get [printed $inside] settle_us] $past_code \
+        [regexp {the trace stops at 6.1969e-05 s, short of the window's end at 6.2e-05 s} $past] [printed $past]
+} -result [list 0 [dict get [printed [lindex [bench -read [recorded clean] -corner tt] 1]] settle_us] 1 1 {}]
+
+test settling-2.12 {a trace that ends 0.09 LSB from its plateau passes and one 0.11 LSB away fails} -body {
+    lassign [bench -read [recorded offset_inside] -corner tt] inside_code inside
+    lassign [bench -read [recorded offset_past] -corner tt] past_code past
+    list $inside_code [llength [dict keys [printed $inside]]] $past_code \
+        [regexp {the step down from 128 to 127 ends at \S+ V, 0.11 LSB from the plateau of 127 at \S+ V, more than 0.1 LSB} $past] \
+        [printed $past]
+} -result [list 0 [llength $recorded_figures] 1 1 {}]
+
 # Write a model header for a corner, as tests/linearity.test does
 proc header {folder corner} {
     set process [dict get {tt tt ss ss ff ff ss_hot ss} $corner]
@@ -268,6 +294,67 @@ if {![file exists [file join $root build netlist trim8.spice]]} {
     progress "building the netlists (make netlist)"
     exec make -C $root netlist >@stdout 2>@stderr
 }
+
+source [file join $root tests standin.tcl]
+
+# Run the bench with the stand-in ngspice replaying a recorded trace
+# The sweep's rawfile holds the four plateaus of plateaus.txt, and the
+# transient's holds the hand-made trace of OUT with every other node at the
+# plateau of 128 inside the first window and of 127 outside it. changes are
+# node and value pairs at the sample of a given time (s).
+proc replayed {name trace {time ""} {changes {}}} {
+    global root scratch cases plateaus up down
+    set case [::standin::case [file join $scratch standin-$name]]
+    set names [dict keys [dict get $plateaus 0 values]]
+    set rows {}
+    foreach code {0 127 128 255} {
+        lappend rows [concat $code $code [dict values [dict get $plateaus $code values]]]
+    }
+    ::standin::rawfile [file join $case sweep.raw] "$name sweep, written by tests/settling.test" \
+        "DC transfer characteristic" [concat sweep mark $names] $rows
+
+    set rows {}
+    foreach {t value} [::avert::settling::read_wave [file join $cases $trace.txt]] {
+        set code [expr {$t > $up + 1e-12 && $t <= $down + 1e-12 ? 128 : 127}]
+        set values [dict get $plateaus $code values]
+        dict set values out $value
+        if {$time ne "" && abs($t - $time) < 1e-12} {
+            set values [dict merge $values $changes]
+        }
+        lappend rows [concat $t [dict values $values]]
+    }
+    ::standin::rawfile [file join $case transient.raw] "$name transient, written by tests/settling.test" \
+        "Transient Analysis" [concat time $names] $rows
+
+    ::standin::bench $case [file join $root benches settling.tcl] [file join $root build netlist trim8.spice]
+}
+
+test settling-4.1 {a replayed clean trace gives the figures of the -read path} -body {
+    progress "transients replayed by the stand-in ngspice of tests/cases/standin"
+    lassign [replayed clean clean] code output calls
+    set live [dict remove [printed $output] cpu_s]
+    set read [printed [lindex [bench -read [recorded clean] -corner tt] 1]]
+    list $code $calls [expr {$live eq $read}] [dict keys $live]
+} -result [list 0 {sweep transient} 1 $recorded_figures]
+
+test settling-4.2 {a replayed transient cut at 40 us fails on the window's end} -body {
+    lassign [replayed cut cut] code output calls
+    list $code [regexp {settling: the trace stops at 4e-05 s, short of the window's end at 6.2e-05 s} $output] \
+        [printed $output] $calls
+} -result {1 1 {} {sweep transient}}
+
+test settling-4.3 {a replayed transient whose first window ends off its plateau fails the end-point check} -body {
+    lassign [replayed end_line clean $down {xdut.c16 0.9}] code output calls
+    progress "end_line: [regsub {^settling: } [lindex [split $output \n] end] {}]"
+    list $code [regexp {settling: the end point of the step up at 3.2e-05 s fails the plateau checks: code 128: decoder line C16 at 0.9 V, more than 10 % of VDD from the VDD rail} $output] \
+        [printed $output] $calls
+} -result {1 1 {} {sweep transient}}
+
+test settling-4.4 {a replayed transient whose second window ends outside the rails fails the end-point check} -body {
+    lassign [replayed end_rail clean $stop {xdut.vb 2.5}] code output calls
+    list $code [regexp {settling: the end point of the step down at 6.2e-05 s fails the plateau checks: code 127: node xdut.vb at 2.5 V} $output] \
+        [printed $output] $calls
+} -result {1 1 {} {sweep transient}}
 
 test settling-3.1 {a netlist with a decoder line renamed fails, naming the net} -body {
     set path [file join $scratch renamed.spice]

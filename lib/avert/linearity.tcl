@@ -659,7 +659,16 @@ proc ::avert::linearity::simulate {folder text} {
     set results [::avert::ngspice::run_all [list $folder] 1 ::avert::linearity::quiet]
     set result [dict get $results $folder]
     if {[dict get $result status] ne "ok"} {
-        error [dict get $result message]
+        # Name the aborted analysis, which ngspice 45 follows with lines of no use
+        set message [dict get $result message]
+        if {![catch {open [file join $folder run.log] r} channel]} {
+            set aborted [lsearch -inline -regexp [split [read $channel] \n] {^\s*\S+ simulation\(s\) aborted$}]
+            close $channel
+            if {$aborted ne ""} {
+                set message "ngspice failed: [string trim $aborted]"
+            }
+        }
+        error "$message (see [file join $folder run.log])"
     }
     set recoveries [log_lines [file join $folder run.log]]
     set raw ""
@@ -761,7 +770,8 @@ proc ::avert::linearity::solve {folder header netlist settings ports lines {visi
         }
         set time [::avert::rawfile::value $raw $last $column]
         if {abs($time - $stop) > 1e-3 * $stop} {
-            error "code $refused: the fallback transient stopped at $time s of $stop s, and no method is left"
+            error [format "code %d: the fallback transient stopped at %g s of %g s, and no method is left" \
+                $refused $time $stop]
         }
         incr checked
         set values [point_values $raw $last]

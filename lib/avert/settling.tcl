@@ -159,10 +159,12 @@ proc ::avert::settling::window {pairs from to} {
             lappend result $time $value
         }
     }
+    if {![llength $result]} {
+        error [format "the trace holds no sample from %g s to the window's end at %g s" $from $to]
+    }
     set end [lindex $result end-1]
-    if {![llength $result] || $end < $to - $reach * ($to - $from)} {
-        error [format "the trace stops at %s s, short of the window's end at %g s" \
-            [expr {[llength $result] ? [format %g $end] : "its start"}] $to]
+    if {$end < $to - $reach * ($to - $from)} {
+        error [format "the trace stops at %g s, short of the window's end at %g s" $end $to]
     }
     return $result
 }

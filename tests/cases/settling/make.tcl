@@ -49,13 +49,23 @@ proc samples {edge final more script} {
 }
 
 # Write one case: the plateau of 127 until the first edge, then both windows
-proc write {name up_script down_script {up_more {}} {down_more {}}} {
+# A stop time (us from the start) ends the trace there.
+proc write {name up_script down_script {up_more {}} {down_more {}} {stop ""}} {
     global here out up down
     set pairs [list 0.0 $out(127) 1e-6 $out(127)]
     lappend pairs {*}[samples $up $out(128) $up_more $up_script]
     set second [samples $down $out(127) $down_more $down_script]
     # The first window's last sample is the second's first
     lappend pairs {*}[lrange $second 2 end]
+    if {$stop ne ""} {
+        set kept {}
+        foreach {time value} $pairs {
+            if {$time <= $stop * 1e-6 + 1e-15} {
+                lappend kept $time $value
+            }
+        }
+        set pairs $kept
+    }
     ::avert::settling::write_wave [file join $here $name.txt] $pairs
     set channel [open [file join $here $name.txt] r]
     set text [read $channel]
@@ -90,6 +100,23 @@ write never "exponential \$t $step 0.30 0.8" "exponential \$t [expr {-$step}] 0.
 # The down step settles 0.3 LSB from the plateau of 127: inside the band,
 # outside the 0.1 LSB that the end point must keep
 write offset "exponential \$t $step 0.30" "exponential \$t [expr {-$step}] 0.32 0.3"
+
+# The down step settles 0.09 and 0.11 LSB from the plateau of 127, just
+# inside and just past the 0.1 LSB of the end point
+foreach {name offset} {offset_inside 0.09 offset_past 0.11} {
+    write $name "exponential \$t $step 0.30" "exponential \$t [expr {-$step}] 0.32 $offset"
+}
+
+# The trace stops at 40 us, 8 us into the second window
+write cut "exponential \$t $step 0.30" "exponential \$t [expr {-$step}] 0.32" {} {} 40
+
+# The trace stops 29 ns and 31 ns before the second window's end, just
+# inside and just past the 30 ns (0.1 % of the window) that it may miss by
+foreach {name short} {short_inside 0.029 short_past 0.031} {
+    set last [expr {$window - $short}]
+    write $name "exponential \$t $step 0.30" "exponential \$t [expr {-$step}] 0.32" {} [list $last] \
+        [expr {$down * 1e6 + $last}]
+}
 
 # The down step drifts over its last 4 us to 0.49 and to 0.51 LSB
 foreach {name drift} {ends_inside 0.49 ends_outside 0.51} {

@@ -18,6 +18,8 @@ The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic,
 
 `make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, makes the copies that signoff compares with the committed files (the views emitted again into build/emit, the devices characterised again into build/data and trim8 sized again into build/cfg), and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 5 min 24 s of wall time and 34 CPU minutes on a clean clone of commit 0963830 with an empty HOME, and ended SIGNOFF OPEN. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests and prints each test file's results, the listed misses of tests/misses among them. It took 345 s of wall time and 6.4 CPU minutes in the CI run of commit bbc4e6d on this machine.
 
+To run one file or some of its tests, you give the runner tcltest's own options -file, -notfile, -match and -skip, each a list of glob patterns, as in `tclsh tests/all.tcl -file settling.test -match 'settling-2.*'` or `make test TESTFLAGS="-file settling.test -match 'settling-2.*'"`. Tests that -match or -skip leave out are reported as not selected, while a test skipped by a constraint still fails the run, and so does a selection that runs no test.
+
 `bash .ci/run` does all of it on a clean clone, one step at a time with the time of each: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again (`make data-check`), sizes trim8 again (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
 
 ## Example session
@@ -101,7 +103,7 @@ Every tool that the specification names is served on this machine (ngspice 45, x
 | xschem/xschemrc | the xschem set-up that finds the kit's and the project's symbols |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | trim8.toml, the locked trim8.limits.toml and pending |
-| tests/ | tcltest files, tests/cases (own inputs), tests/faults (patches), tests/misses (listed misses) |
+| tests/ | tcltest files, tests/cases (own inputs, the stand-in ngspice of tests/cases/standin among them), tests/standin.tcl (its helpers for the test files), tests/faults (patches), tests/misses (listed misses) |
 | doc/ | the design review table and the design guides |
 
 GDS, .mag files, netlists, plots and extraction output are written under build/ and never committed.
