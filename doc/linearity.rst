@@ -291,12 +291,12 @@ bow_above, bow_below   segment k of 8 ± 0.01 (k − 16)  INL 1.2, DNL 0.15,
 
 The bench's -read path prints the same figures. Three deliberate test bugs
 in tests/faults, each applied to a copy of the bench, must move a figure by
-more than 0.01 on its case. With linearity_carry_self.patch (each
-behavioural carry taken from the measured plateaus) carry_miss gives
-carry_agree_lsb 0. With linearity_abs_dropped.patch (DNL and INL without
-abs()) coarse_7p4 gives DNL 0.0024 and bow_above gives INL 0. With
+more than 0.01 on its case. In the CI run of commit 025c2b6, with
+linearity_carry_self.patch (each behavioural carry taken from the measured
+plateaus) carry_miss gave carry_agree_lsb 0. With
+linearity_abs_dropped.patch (DNL and INL without abs()) coarse_7p4 gave DNL 0.0024 and bow_above gave INL 0. With
 linearity_carry_offset.patch (carry_ratio without its 1 LSB) carry_step
-gives 6.5.
+gave 6.5.
 
 The fallback's own checks are tested with a stand-in ngspice
 (tests/cases/standin/ngspice), which answers each kind of deck with a log,

@@ -244,9 +244,11 @@ test settling-2.11 {a trace may stop 29 ns before the window's end but not 31 ns
     # The last sample must lie within 0.1 % of the 30 us window of its end
     lassign [bench -read [recorded short_inside] -corner tt] inside_code inside
     lassign [bench -read [recorded short_past] -corner tt] past_code past
-    list $inside_code [dict get [printed $inside] settle_us] $past_code \
-        [regexp {the trace stops at 6.1969e-05 s, short of the window's end at 6.2e-05 s} $past] [printed $past]
-} -result [list 0 [dict get [printed [lindex [bench -read [recorded clean] -corner tt] 1]] settle_us] 1 1 {}]
+    lassign [bench -read [recorded clean] -corner tt] clean_code clean
+    list $inside_code [expr {[dict get [printed $inside] settle_us] == [dict get [printed $clean] settle_us]}] \
+        $past_code [regexp {the trace stops at 6.1969e-05 s, short of the window's end at 6.2e-05 s} $past] \
+        [printed $past]
+} -result {0 1 1 1 {}}
 
 test settling-2.12 {a trace that ends 0.09 LSB from its plateau passes and one 0.11 LSB away fails} -body {
     lassign [bench -read [recorded offset_inside] -corner tt] inside_code inside
