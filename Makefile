@@ -9,7 +9,8 @@ $(error PDK_ROOT is not set; point it at the folder that holds sky130A)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := trim8_unit trim8_res trim8_dummy trim8_array trim8_ladder trim8_bias trim8_decoder trim8
-LAYOUT_CELLS := trim8_unit trim8_res
+LAYOUT_CELLS := $(patsubst magic/$(CONFIG)/%.tcl,%,$(wildcard magic/$(CONFIG)/*.tcl))
+LAYOUT_DEPS := build/layout-$(CONFIG).mk
 EMIT := avert emit -config cfg/$(CONFIG).tcl -xschem xschem/$(CONFIG) -magic magic/$(CONFIG)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -26,7 +27,7 @@ RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
 SIZE_trim8 := -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3
 SIZE := ./avert size $(SIZE_$(CONFIG)) -data $(DATA) -jobs $(JOBS)
 
-.PHONY: all test emit emit-check netlist gds data data-check size size-check plots schematic signoff clean
+.PHONY: all test emit emit-check netlist gds data data-check size size-check plots schematic signoff pictures doc-pictures clean
 
 all: netlist gds
 
@@ -69,6 +70,16 @@ size-check:
 plots:
 	tclsh lib/avert/plots.tcl $(DATA) build/plots
 
+# Draw a picture of every built layout
+pictures: $(GDS:build/gds/%.gds=build/pictures/%.png)
+
+# Copy the pictures that doc/layout.rst shows
+doc-pictures: build/pictures/trim8_unit.png build/pictures/trim8_dummy.png
+	cp $^ doc/pictures/
+
+build/pictures/%.png: build/gds/%.gds lib/avert/picture.py
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE is not set; it must name a Python that has the klayout module)) lib/avert/picture.py $< $@
+
 # Open the top schematic in xschem
 schematic:
 	mkdir -p $(HOME)/.xschem
@@ -82,7 +93,19 @@ gds: $(GDS)
 build/netlist/%.spice: xschem/$(CONFIG)/%.sch $(VIEWS) lib/avert/xschem_netlist.sh
 	lib/avert/xschem_netlist.sh $< build/netlist
 
-build/gds/%.gds: magic/$(CONFIG)/%.tcl lib/avert/magic_build.tcl
+# Read the placement hierarchy from the scripts' subcells lines
+# The folder is a prerequisite too, so that an added or removed script is seen.
+$(LAYOUT_DEPS): $(LAYOUT_CELLS:%=magic/$(CONFIG)/%.tcl) $(wildcard magic/$(CONFIG)) lib/avert/magic_deps.tcl
+	mkdir -p build
+	tclsh lib/avert/magic_deps.tcl magic/$(CONFIG) >$@.new
+	mv $@.new $@
+
+ifneq ($(MAKECMDGOALS),clean)
+include $(LAYOUT_DEPS)
+endif
+
+# A cell's GDS also follows the GDS of every sub-cell it places (build/layout-CONFIG.mk)
+build/gds/%.gds: magic/$(CONFIG)/%.tcl lib/avert/magic_build.tcl lib/avert/draw.tcl
 	mkdir -p build
 	AVERT_CELL=$* AVERT_SRC=$< magic -dnull -noconsole -rcfile $(MAGICRC) lib/avert/magic_build.tcl </dev/null >build/$*.magic.log 2>&1 \
 		|| { tail -20 build/$*.magic.log; exit 1; }

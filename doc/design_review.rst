@@ -3,8 +3,9 @@ Design review
 
 Each row of this table is a finding against the design of avert-dnl. Rows
 R1 to R9 concern the plan, rows R10 to R14 characterise, size, the trim8
-schematic and the noise benches, and rows R15 to R23 the linearity bench, the
-new-user repair and the sub-cell layouts. A row gives the case that fails, how
+schematic and the noise benches, rows R15 to R23 the linearity bench, the
+new-user repair and the sub-cell layouts, and rows R24 to R29 the top-level
+layout and the sign-off after extraction. A row gives the case that fails, how
 serious it is, the fix in the design or the reason for none, and the test or
 sign-off run that covers it. A covering part that is not built yet is named as
 such, and its test arrives with that part. The open parts stand as rows of
@@ -199,7 +200,7 @@ signoff/pending.
      - All 164 runs of ``signoff sim signoff/trim8.toml linearity --corner
        tt,ss,ff,ss_hot --schematic --samples 40`` finished by the sweep, at
        a mean of 9.0 s to 11.5 s of CPU a corner and 14.6 s at most
-       (doc/linearity.rst). linearity-3.10 forces a refusal on ff sample 4
+       (doc/linearity.rst). linearity-3.10 forces a refusal on ff sample 28
        and holds the fallback to the bench's sweep and to a whole-run
        transient within 1 uV. ``taskset -c 0,1 bash .ci/run`` took 20 min
        45 s (doc/linearity.rst, CI).
@@ -221,7 +222,10 @@ signoff/pending.
      - serious
      - The fault joins a spare slot's source fingers in parallel with the
        segment's and gives the segment twice the width in the schematic.
-     - Not built yet: the array layout and the fault.
+       The switching order keeps a spare slot beside a coarse segment.
+     - plan-2.3: the plan names its spare slot (row 2, column 1, beside
+       c27, c1 and c7) and checks that it shares a side with a segment.
+       Not built yet: the array layout, the fault and its extraction.
    * - R18
      - Ten cells of the unit's outline cannot match the bias schematic's
        devices of mult 10, and drawn that way the bias takes about
@@ -239,8 +243,10 @@ signoff/pending.
        and decoder layouts follow the array layout.
      - The order of the work. The bench repair landed first, and the
        new-user repair changed neither lib/avert/linearity.tcl nor
-       doc/linearity.rst. Not built yet: the array layout with the shared
-       layout package, then the ladder, bias and decoder layouts.
+       doc/linearity.rst. The shared layout package (lib/avert/draw.tcl)
+       and the folded unit and dummy exist and the unit, the dummy and the
+       resistor use the package. Not built yet: the array layout, then the
+       ladder, bias and decoder layouts.
    * - R20
      - ``make data`` writes three command lines into one folder, so a
        refusal of any folder that holds other tables stops its second
@@ -277,4 +283,68 @@ signoff/pending.
        compared and simulated, with 136 floating nodes.
      - minor
      - Every terminal of a dummy, inner nodes included, is tied to VSS.
-     - Not built yet: the dummy change of the array layout work.
+     - ``signoff run signoff/trim8.toml --only drc,lvs,pex``: trim8_dummy
+       passes drc, lvs (6 devices, 1 port) and pex, and layout-2.1 finds
+       VSS as its only port. The schematic netlist has no floating node
+       left, but a nominal linearity run costs the same: 13.1 s of CPU
+       before and 13.6 s after, the means of 24 runs each (``signoff sim
+       signoff/trim8.toml linearity --schematic --samples 0``, six rounds of
+       the four corners), because the shorted devices are still simulated.
+   * - R24
+     - OUT and FINE run in metal 1 beside the switch-gate lines, and one
+       switching neighbour puts about 20 fC on OUT at the mid-code carry,
+       which takes about 3.9 us to settle at ss. 4.4 fC on VB leaves OUT
+       0.5 LSB out at 2 us.
+     - serious
+     - Every OUT and FINE track is flanked by static tracks (DUMP, VSS), a
+       unit's two gate lines cross VB as a symmetric pair, and the array
+       emitter writes its track plan as a table.
+     - The unit leaves a band free of metal 1 from 0.53 to 5.45 um for the
+       row tracks (doc/layout.rst). Not built yet: the track table, the
+       shields and the settling and glitch runs on the extracted top.
+   * - R25
+     - The build made CELL.gds from its own script alone, so a fault copy
+       that patches a sub-cell would leave the parent's GDS stale, and the
+       extracted top would miss the fault.
+     - serious
+     - A parent's script names its subcells in one line, a cell's GDS
+       depends on the GDS of every cell under it, and sub-cells are built
+       first.
+     - build-1.2 to build-1.9 in a scratch copy: touching the unit lists
+       the unit and every cell above it, touching the resistor lists the
+       resistor and the top, touching nothing lists nothing. build-2.1 to
+       2.8 stop make on a missing sub-cell, a loop or a garbled line. Not
+       built yet: each fault's figure on the extracted top.
+   * - R26
+     - The noise bench finds its resistors by instance path, and the
+       extracted top is flat and renumbered, so the noise row would lose
+       its figure while CI stays green.
+     - serious
+     - Every bench finds its devices on a flat netlist by model, geometry
+       and connection.
+     - Not built yet: the benches on the extracted top.
+   * - R27
+     - A test that takes the VB label off a clean top expects a failure,
+       but with LVS matching signoff names VB from the schematic anyway.
+     - minor
+     - The label test removes the label in a copy that also carries the
+       opened-drain patch.
+     - Not built yet: the top layout and its label test.
+   * - R28
+     - A settling test against tau ln(step / 0.5 LSB) within 5 % fails on
+       any real layout.
+     - minor
+     - tau is measured as the OUT pole and compared with (R1 + R2)(1 pF +
+       C_OUT from extraction), and the glitch is judged apart.
+     - Not built yet: the pole test on the extracted top.
+   * - R29
+     - F2, F2B, F4 and F4B feed two rows each, so the array takes 72
+       gate-line entries for 68 decoder lines, and fault patches written
+       before the array is redrawn would no longer apply.
+     - minor
+     - The array emitter writes the row-track plan with a drain contact for
+       every slot before any fault patch, and the decoder takes its output
+       positions from it.
+     - The unit ends its output drain on a terminal, so the array draws the
+       contact. Not built yet: the track table, the decoder outputs and
+       switch_drain_open.

@@ -138,19 +138,25 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/trim8.toml linearity --corner
-tt,ss,ff,ss_hot --schematic --samples 40 -j 7`` on the schematic netlist,
-run on an 8-core machine, and the 2-core CI run below gave the same
-figures. Every one of the 164 runs finished by the sweep alone, so no code
+tt,ss,ff,ss_hot --schematic --samples 40 -j 6`` on the schematic netlist
+with the searched switching order of doc/layout.rst, run on an 8-core
+machine. Every one of the 164 runs finished by the sweep alone, so no code
 needed the fallback.
 
 ======  ==========  =========  =========  ===========  ===========
 Corner  Least step  Worst DNL  Worst INL  Carry sigma  Carry agree
 ======  ==========  =========  =========  ===========  ===========
-tt      0.584       0.416      0.934      1.051        0.00245
-ss      0.577       0.423      0.952      1.080        0.00243
-ff      0.592       0.408      0.909      1.020        0.00245
-ss_hot  0.614       0.386      0.847      1.073        0.00245
+tt      0.583       0.417      0.705      0.846        0.00245
+ss      0.577       0.423      0.717      0.868        0.00243
+ff      0.592       0.408      0.689      0.822        0.00245
+ss_hot  0.614       0.386      0.646      0.865        0.00245
 ======  ==========  =========  =========  ===========  ===========
+
+The switching order decides which instance each mismatch draw of a sample
+lands on, so a new order draws new samples of the same statistics. Under
+the centre-out order the same run gave worst INL figures of 0.85 to
+0.95 LSB and carry sigmas of 1.02 to 1.08, while the worst DNL and the
+least step stayed within 0.001 LSB of the figures above.
 
 Every sample meets every row at every corner. The runs without mismatch
 give these figures.
@@ -188,8 +194,9 @@ ss_hot  8.50       10.44         0
 
 The 164 runs took 23.1 CPU minutes, a mean of 8.46 s a run. The sum of
 cpu_s agrees with the 23.5 CPU minutes that the CI step took as a whole.
-In linearity-3.10 the fallback transient of ff sample 4 took 3.1 s of CPU
-and the sweep that went on after it 2.8 s.
+The 8-core run of the results above, six runs at a time, took 32.4 CPU
+minutes, a mean of 11.9 s a run and 16.5 s at most. Its corner means
+were 13.1 s (tt), 13.8 s (ss), 10.3 s (ff) and 10.2 s (ss_hot).
 
 The sweep shape was chosen on the 19 ff samples that the first bench
 refused, and then run on all 160 samples. Each variant ran with
@@ -310,11 +317,15 @@ an end point with a decoder line at mid-rail each end the run non-zero with
 their message and print no figure. A transient 0.09 % short of its stop is
 taken for code 0.
 
-The fallback is tested on ff sample 4 with the one-step sweep of the first
-bench, which tests/faults/linearity_one_step.patch (a deliberate test bug)
-applies to a copy of the bench. That sweep lands code 248 on a plateau with
-a ladder node at about 720 V. The bench refuses it, solves it by the
-fallback and goes on, and every plateau agrees with the bench's own sweep
-of the same sample and with a whole-run transient (200 µs for code 0, then
-100 µs a code) within 1 µV. The cold fallback from a supply ramp reaches the
+The fallback is tested on ff sample 28 with the one-step sweep of the
+first bench, which tests/faults/linearity_one_step.patch (a deliberate test
+bug) applies to a copy of the bench. Run over the 40 ff samples in a
+patched copy (``signoff sim signoff/trim8.toml linearity --corner ff
+--schematic --samples 40``), that sweep lands only this sample on a
+plateau that the checks refuse: code 48, with a ladder node at about
+1000 V. The bench refuses it, solves it by the fallback and
+goes on, and every plateau agrees with the bench's own sweep of the same
+sample and with a whole-run transient (200 µs for code 0, then 100 µs a
+code) within 1 µV. In the make test run of this design the forced run took
+60 s of CPU and the whole-run transient 155 s. The cold fallback from a supply ramp reaches the
 nominal plateau of code 0 within 1 µV.

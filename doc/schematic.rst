@@ -19,10 +19,10 @@ Cells
 Cell           Contents                                              Ports
 =============  ====================================================  ===================================
 trim8_unit     source stack, cascode, two steering switches          VB VCAS ON ONB OUT DUMP VSS
-trim8_dummy    the unit's devices with every gate, OUT and DUMP on   VSS
-               VSS
+trim8_dummy    the unit's devices with every terminal on VSS, the    VSS
+               stack's inner nodes included
 trim8_res      one res_xhigh_po unit resistor                        A B VSS
-trim8_array    38 units and 34 dummies in the array plan             VB VCAS F1 F1B F2 F2B F4 F4B
+trim8_array    38 units, 32 dummies and 2 spares in the array plan   VB VCAS F1 F1B F2 F2B F4 F4B
                                                                      C1 CB1 ... C31 CB31 FINE OUT VDD VSS
 trim8_ladder   R1, R2 as seven units, a dummy at each end            VDD FINE OUT VSS
 trim8_bias     reference resistor, replica mirror, V_CAS tap, VB     VB VCAS VDD VSS
@@ -55,7 +55,7 @@ The counts below are from build/netlist/trim8.spice.
 Part                        Count  Devices
 ==========================  =====  ========================================
 active units                38     228 nfet_01v8
-dummy units                 34     204 nfet_01v8
+dummy units and spares      34     204 nfet_01v8
 ladder                      10     10 res_xhigh_po_0p69 (two shorted dummies)
 bias                        13     7 res_xhigh_po_0p35, 6 nfet_01v8
 decoder                     68     240 transistors in sky130_fd_sc_hd cells
@@ -68,52 +68,17 @@ Array plan
 The active units fill four columns of ten rows. A ring of dummies
 surrounds them, so the array is 6 slots wide and 12 high. The plan places
 the 4-unit bit on the four centre slots, the 2-unit bit as a pair mirrored
-through the centre and the 1-unit bit beside the 4-unit bit. Its mirror
-image and the mirror image of the last segment are dummies. The coarse
-segments take the remaining pairs of mirrored slots from the centre out,
-and consecutive segments take the two slots of one pair, so every even
-count of segments is centred exactly. Row 0 is at the top.
-
-=====  =====  =====  =====  =====  =====
-d      d      d      d      d      d
-d      c29    c21    c23    c31    d
-d      c25    c5     c7     c27    d
-d      c17    c1     c3     c19    d
-d      c13    f2     f1     c15    d
-d      c9     f4     f4     c11    d
-d      c12    f4     f4     c10    d
-d      c16    d      f2     c14    d
-d      c20    c4     c2     c18    d
-d      c28    c8     c6     c26    d
-d      d      c24    c22    c30    d
-d      d      d      d      d      d
-=====  =====  =====  =====  =====  =====
-
-Here d is a dummy, f1, f2 and f4 are the fine bits and c1 to c31 the
-coarse segments in switching order. ``avert emit`` prints the largest
-running first moment of the segments as they switch on, which a linear
-gradient turns into INL. It is 1.17 half-widths at segment 29, which is
-the offset of that one segment from the centre. It also prints the INL
-that a gradient of the unit current would cause, from the behavioural loop
-of the linearity bench. A linear gradient changes the current by 1 % from
-one edge of the active units to the other, and the quadratic one by 1 %
-from the centre to a corner.
-
-==========================  ==========
-Gradient                    INL (LSB)
-==========================  ==========
-linear, across the columns  0.059
-linear, along the rows      0.036
-quadratic                   0.159
-==========================  ==========
-
-The quadratic gradient costs most, because the plan fills the array from
-the centre out, so the lower segments all sit where the current is lowest.
-tests/plan.test holds the column figure to a hand calculation (0.05916 LSB).
+through the centre and the 1-unit bit beside the 4-unit bit. The 31 coarse
+segments and two spare slots, drawn as dummies, take the other 33 active
+slots in a searched order that keeps the running first and second moments
+of the switched segments near zero. doc/layout.rst (Switching order) gives
+the plan, the search and the INL that a linear and a quadratic gradient of
+1 % would cause, 0.030, 0.028 and 0.027 LSB. You can fix another grid with
+the configuration keys plan_columns and plan_rows, which come together.
 
 The array's instance names follow the plan: XC1 to XC31 for the segments,
 XF1_1, XF2_1, XF2_2 and XF4_1 to XF4_4 for the fine bits, and XDrow_column
-for the dummies.
+for the dummies and the spares.
 
 Ladder
 ------

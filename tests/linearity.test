@@ -887,13 +887,13 @@ proc step_pairs {visit bit first plateau} {
     return [join $pairs]
 }
 
-# ff sample 4 by the bench, and again with the sweep of the first bench
-set sample_ff4 [finished [live sample-ff4 ff 4] ff]
-progress "ff sample 4 with the one-step sweep of tests/faults/linearity_one_step.patch"
-set forced [patched forced-ff4 linearity_one_step.patch ff 4]
+# ff sample 28 by the bench, and again with the sweep of the first bench
+set sample_ff28 [finished [live sample-ff28 ff 28] ff]
+progress "ff sample 28 with the one-step sweep of tests/faults/linearity_one_step.patch"
+set forced [patched forced-ff28 linearity_one_step.patch ff 28]
 progress [lindex [split [lindex $forced 1] \n] end-2]
 
-test linearity-3.10 {the fallback solves a refused plateau of ff sample 4, in agreement with the sweep and a whole-run transient} -body {
+test linearity-3.10 {the fallback solves a refused plateau of ff sample 28, in agreement with the sweep and a whole-run transient} -body {
     set fallback [finished $forced ff]
     set methods [lmap code [::avert::linearity::codes] {dict get $fallback plateaus $code method}]
     set swept [dict create]
@@ -901,10 +901,10 @@ test linearity-3.10 {the fallback solves a refused plateau of ff sample 4, in ag
     foreach code [::avert::linearity::codes] {
         set a [dict get $fallback plateaus $code values out]
         dict set swept $code $a
-        set worst_sweep [expr {max($worst_sweep, abs($a - [dict get $sample_ff4 plateaus $code values out]))}]
+        set worst_sweep [expr {max($worst_sweep, abs($a - [dict get $sample_ff28 plateaus $code values out]))}]
     }
-    progress "whole-run transient of ff sample 4 over 67 codes"
-    set reference [whole_run whole-ff4 $sample_ff4 ff [::avert::linearity::codes]]
+    progress "whole-run transient of ff sample 28 over 67 codes"
+    set reference [whole_run whole-ff28 $sample_ff28 ff [::avert::linearity::codes]]
     set worst_transient 0.0
     foreach code [::avert::linearity::codes] {
         set worst_transient [expr {max($worst_transient, abs([dict get $swept $code] - [dict get $reference $code]))}]
@@ -915,7 +915,7 @@ test linearity-3.10 {the fallback solves a refused plateau of ff sample 4, in ag
     }]
     progress [format "fallback codes %s; largest difference %.3g uV from the bench's sweep, %.3g uV from the whole-run transient" \
         $solved [expr {1e6 * $worst_sweep}] [expr {1e6 * $worst_transient}]]
-    list [regexp {the sweep refused code 248 } [dict get $fallback output]] [expr {"transient" in $methods}] \
+    list [regexp {the sweep refused code 48 } [dict get $fallback output]] [expr {"transient" in $methods}] \
         [expr {$worst_sweep < 1e-6}] [expr {$worst_transient < 1e-6}]
 } -result {1 1 1 1}
 

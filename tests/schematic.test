@@ -269,18 +269,14 @@ test schematic-3.1 {the array holds 38 units and 34 dummies on their own nets} -
         [dict get $gates F1] [dict get $gates F2] [dict get $gates F4] $bad
 } -result {38 34 31 1 1 2 4 0}
 
-test schematic-3.2 {the dummy ties every gate and outer node to VSS} -body {
+test schematic-3.2 {the dummy ties every terminal to VSS, the stack's inner nodes included} -body {
     progress "dummy"
     set lines [subckt $whole trim8_dummy]
-    set outer {}
+    set nets {}
     foreach line [lrange $lines 2 end-1] {
-        lassign $line name drain gate source body
-        lappend outer $gate $body
-        if {$name in {XMon XMoff}} {
-            lappend outer $drain
-        }
+        lappend nets {*}[lrange $line 1 4]
     }
-    list [lindex $lines 0] [llength [lrange $lines 2 end-1]] [lsort -unique $outer]
+    list [lindex $lines 0] [llength [lrange $lines 2 end-1]] [lsort -unique $nets]
 } -result {{.subckt trim8_dummy VSS} 6 VSS}
 
 test schematic-3.3 {the ladder has R1 between VDD and FINE and seven units to OUT} -body {

@@ -55,6 +55,12 @@ namespace eval ::avert::config {
         cout_m {count 1 1000}
     }
 
+    # Active grid of the unit array, all or none
+    variable plan {
+        plan_columns {count 1 64}
+        plan_rows    {count 1 64}
+    }
+
     # Longest channel of one nfet_01v8 model bin
     variable lbin 20
 }
@@ -78,6 +84,7 @@ proc ::avert::config::parse {text {source configuration}} {
     variable recorded
     variable bias
     variable output
+    variable plan
     variable lbin
     set values [dict create]
     set number 0
@@ -92,7 +99,7 @@ proc ::avert::config::parse {text {source configuration}} {
         }
         lassign $line key value
         if {![dict exists $schema $key] && ![dict exists $recorded $key] && ![dict exists $bias $key]
-                && ![dict exists $output $key]} {
+                && ![dict exists $output $key] && ![dict exists $plan $key]} {
             error "$source:$number: unknown key '$key'"
         }
         if {[dict exists $values $key]} {
@@ -112,8 +119,9 @@ proc ::avert::config::parse {text {source configuration}} {
         error "$source: missing [join $missing {, }]"
     }
 
-    # Take the bias keys and the output capacitor keys as groups
-    foreach {group keys} [list bias [dict keys $bias] "output capacitor" [dict keys $output]] {
+    # Take the bias, output capacitor and array plan keys as groups
+    foreach {group keys} [list bias [dict keys $bias] "output capacitor" [dict keys $output] \
+                              "array plan" [dict keys $plan]] {
         set given {}
         set missing {}
         foreach key $keys {
@@ -149,6 +157,7 @@ proc ::avert::config::check {key value where} {
     variable recorded
     variable bias
     variable output
+    variable plan
     variable grid
     if {[dict exists $schema $key]} {
         set rule [dict get $schema $key]
@@ -156,6 +165,8 @@ proc ::avert::config::check {key value where} {
         set rule [dict get $bias $key]
     } elseif {[dict exists $output $key]} {
         set rule [dict get $output $key]
+    } elseif {[dict exists $plan $key]} {
+        set rule [dict get $plan $key]
     } else {
         set rule [dict get $recorded $key]
     }

@@ -9,7 +9,6 @@ namespace eval ::avert::emit {
         trim8_unit trim8_res trim8_dummy trim8_array trim8_ladder
         trim8_bias trim8_decoder trim8
     }
-    variable layouts {trim8_unit trim8_res}
 }
 
 # Write every view of a configuration, all or nothing
@@ -17,7 +16,6 @@ namespace eval ::avert::emit {
 # through the symbols of its subcells.
 proc ::avert::emit::run {params xschem_dir magic_dir header} {
     variable schematics
-    variable layouts
 
     # Build every text before writing any
     set files {}
@@ -27,7 +25,7 @@ proc ::avert::emit::run {params xschem_dir magic_dir header} {
         lappend files [file join $xschem_dir $cell.sym] \
             [::avert::schematic::symbol $cell $params $header]
     }
-    foreach cell $layouts {
+    foreach cell [::avert::layout::cells] {
         lappend files [file join $magic_dir $cell.tcl] \
             [::avert::layout::text $cell $params $header]
     }
@@ -39,17 +37,25 @@ proc ::avert::emit::run {params xschem_dir magic_dir header} {
 proc ::avert::emit::plan_line {params} {
     package require avert::plan
     set fine [dict get $params fine]
-    set plan [::avert::plan::grid $fine [expr {[dict get $params bits] - $fine}]]
-    set units 0
-    foreach slot [dict get $plan slots] {
-        incr units [expr {[lindex $slot 2] ne "dummy"}]
+    set shape {}
+    foreach key {plan_columns plan_rows} {
+        lappend shape [expr {[dict exists $params $key] ? [dict get $params $key] : ""}]
     }
-    set dummies [expr {[llength [dict get $plan slots]] - $units}]
-    lassign [::avert::plan::centroid_error $plan] moment segment
+    set plan [::avert::plan::grid $fine [expr {[dict get $params bits] - $fine}] {*}$shape]
+    set counts [dict create dummy 0 spare 0 unit 0]
+    foreach slot [dict get $plan slots] {
+        set role [lindex $slot 2]
+        dict incr counts [expr {$role in {dummy spare} ? $role : "unit"}]
+    }
+    set moments [::avert::plan::moments $plan]
     set inl {}
     foreach direction {x y quadratic} {
         lappend inl [format %.3f [::avert::plan::gradient_inl $plan $direction]]
     }
-    return [format "array plan %d rows by %d columns, %d units, %d dummies, largest running moment %.2f half-widths at segment %d, INL of a 1 %% gradient %s LSB (columns), %s LSB (rows), %s LSB (quadratic)" \
-        [dict get $plan rows] [dict get $plan columns] $units $dummies $moment $segment {*}$inl]
+    return [format "array plan %d rows by %d columns, %d units, %d dummies and %d spares (row %d column %d beside a segment),\
+            largest running first moment %.2f half-widths at segment %d and second moment %.2f at segment %d,\
+            INL of a 1 %% gradient %s LSB (columns), %s LSB (rows), %s LSB (quadratic)" \
+        [dict get $plan rows] [dict get $plan columns] [dict get $counts unit] [dict get $counts dummy] \
+        [dict get $counts spare] {*}[dict get $plan spare] {*}[dict get $moments first] \
+        {*}[dict get $moments second] {*}$inl]
 }

@@ -3,33 +3,50 @@ package provide avert::layout 0.1
 
 namespace eval ::avert::layout {
     variable here [file dirname [file normalize [info script]]]
-    variable keys {
-        trim8_unit {src_w src_l src_stack cas_w cas_l sw_w sw_l}
-        trim8_res  {res_w res_l}
+
+    # cell {body keys fixed subcells}
+    # A parent names its subcells, which the build makes first.
+    variable cells {
+        trim8_unit  {trim8_unit {src_w src_l src_stack cas_w cas_l sw_w sw_l} {dummy 0} {}}
+        trim8_dummy {trim8_unit {src_w src_l src_stack cas_w cas_l sw_w sw_l} {dummy 1} {}}
+        trim8_res   {trim8_res {res_w res_l} {} {}}
     }
+}
+
+# Return the cells that have a layout generator
+proc ::avert::layout::cells {} {
+    variable cells
+    return [dict keys $cells]
 }
 
 # Return the Magic Tcl text of one cell
 proc ::avert::layout::text {cell params header} {
     variable here
-    variable keys
-    if {![dict exists $keys $cell]} {
+    variable cells
+    if {![dict exists $cells $cell]} {
         error "no layout generator for cell $cell"
     }
+    lassign [dict get $cells $cell] body keys fixed subcells
 
     # Write the header, the parameters, then the body without its title
-    set out [list "# $header"]
-    foreach key [dict get $keys $cell] {
+    set out [list "# $header" "set cell $cell"]
+    foreach key $keys {
         if {![dict exists $params $key]} {
             error "layout of $cell needs parameter $key"
         }
         lappend out "set $key [dict get $params $key]"
     }
-    set body [file join $here magic $cell.tcl]
-    if {![file readable $body]} {
-        error "layout body $body is missing"
+    dict for {key value} $fixed {
+        lappend out "set $key $value"
     }
-    set channel [open $body r]
+    if {[llength $subcells]} {
+        lappend out "set subcells [list $subcells]"
+    }
+    set path [file join $here magic $body.tcl]
+    if {![file readable $path]} {
+        error "layout body $path is missing"
+    }
+    set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
 

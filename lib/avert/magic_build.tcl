@@ -11,9 +11,19 @@ set magdir [expr {[info exists env(AVERT_MAGDIR)] ? $env(AVERT_MAGDIR) : "build/
 set gdsdir [expr {[info exists env(AVERT_GDSDIR)] ? $env(AVERT_GDSDIR) : "build/gds"}]
 file mkdir $magdir $gdsdir
 
+# Load the shared layout package
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+if {[catch {package require avert::draw} message]} {
+    puts stderr "magic_build: avert::draw: $message"
+    exit 1
+}
+
 # Draw into a fresh cell
+# Add the build folder to the search path only after the load, because load
+# would otherwise open this cell's saved view from the last build.
 drc off
 load $cell -silent
+addpath $magdir
 box 0 0 0 0
 if {[catch {source $script} message]} {
     puts stderr "magic_build: $script: $message"

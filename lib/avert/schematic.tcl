@@ -302,14 +302,12 @@ proc ::avert::schematic::instance {cell params name x y nets} {
 }
 
 # Draw the dummy unit
-# The unit's devices with every gate, OUT and DUMP on VSS. The nodes inside
-# the stack keep their names and float between devices that are off.
+# The unit's devices with every terminal on VSS, the nodes inside the stack
+# included, so that LVS drops each device as a shorted dummy and no node floats.
 proc ::avert::schematic::dummy {params} {
     set lines {}
     foreach line [lrange [unit $params] 7 end] {
-        if {[regexp {lab=(VB|VCAS|ON|ONB|OUT|DUMP)\}} $line]} {
-            regsub {lab=(VB|VCAS|ON|ONB|OUT|DUMP)\}} $line "lab=VSS\}" line
-        }
+        regsub {lab=[^\s\}]+\}} $line "lab=VSS\}" line
         lappend lines $line
     }
     return [list {*}[ports {iopin VSS} -230] {*}$lines]
@@ -335,7 +333,11 @@ proc ::avert::schematic::array {params} {
     if {$bits <= $fine} {
         error "schematic of trim8_array: bits $bits must exceed fine $fine"
     }
-    set plan [::avert::plan::grid $fine [expr {$bits - $fine}]]
+    set shape {}
+    foreach key {plan_columns plan_rows} {
+        lappend shape [expr {[dict exists $params $key] ? [dict get $params $key] : ""}]
+    }
+    set plan [::avert::plan::check [::avert::plan::grid $fine [expr {$bits - $fine}] {*}$shape]]
     set members [::avert::plan::members $plan]
 
     # Place the ports
@@ -355,7 +357,7 @@ proc ::avert::schematic::array {params} {
         lassign $slot row column role
         set x [expr {400 + 360 * $column}]
         set y [expr {200 * $row}]
-        if {$role eq "dummy"} {
+        if {$role in {dummy spare}} {
             lappend lines {*}[instance trim8_dummy $params XD${row}_$column $x $y VSS]
             continue
         }

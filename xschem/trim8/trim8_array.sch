@@ -93,35 +93,35 @@ C {trim8_dummy.sym} 2200 0 0 0 {name=XD0_5}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l6 lab=VSS}
 C {trim8_dummy.sym} 400 200 0 0 {name=XD1_0}
 C {devices/lab_pin.sym} 500 200 0 1 {name=l7 lab=VSS}
-C {trim8_unit.sym} 760 200 0 0 {name=XC29}
+C {trim8_unit.sym} 760 200 0 0 {name=XC27}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l8 lab=VB}
 C {devices/lab_pin.sym} 660 220 0 0 {name=l9 lab=VCAS}
-C {devices/lab_pin.sym} 660 240 0 0 {name=l10 lab=C29}
-C {devices/lab_pin.sym} 660 260 0 0 {name=l11 lab=CB29}
+C {devices/lab_pin.sym} 660 240 0 0 {name=l10 lab=C27}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l11 lab=CB27}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 lab=OUT}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 860 240 0 1 {name=l14 lab=VSS}
-C {trim8_unit.sym} 1120 200 0 0 {name=XC21}
+C {trim8_unit.sym} 1120 200 0 0 {name=XC3}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l15 lab=VB}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l16 lab=VCAS}
-C {devices/lab_pin.sym} 1020 240 0 0 {name=l17 lab=C21}
-C {devices/lab_pin.sym} 1020 260 0 0 {name=l18 lab=CB21}
+C {devices/lab_pin.sym} 1020 240 0 0 {name=l17 lab=C3}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l18 lab=CB3}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l19 lab=OUT}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 1220 240 0 1 {name=l21 lab=VSS}
-C {trim8_unit.sym} 1480 200 0 0 {name=XC23}
+C {trim8_unit.sym} 1480 200 0 0 {name=XC12}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l22 lab=VB}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l23 lab=VCAS}
-C {devices/lab_pin.sym} 1380 240 0 0 {name=l24 lab=C23}
-C {devices/lab_pin.sym} 1380 260 0 0 {name=l25 lab=CB23}
+C {devices/lab_pin.sym} 1380 240 0 0 {name=l24 lab=C12}
+C {devices/lab_pin.sym} 1380 260 0 0 {name=l25 lab=CB12}
 C {devices/lab_pin.sym} 1580 200 0 1 {name=l26 lab=OUT}
 C {devices/lab_pin.sym} 1580 220 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1580 240 0 1 {name=l28 lab=VSS}
-C {trim8_unit.sym} 1840 200 0 0 {name=XC31}
+C {trim8_unit.sym} 1840 200 0 0 {name=XC24}
 C {devices/lab_pin.sym} 1740 200 0 0 {name=l29 lab=VB}
 C {devices/lab_pin.sym} 1740 220 0 0 {name=l30 lab=VCAS}
-C {devices/lab_pin.sym} 1740 240 0 0 {name=l31 lab=C31}
-C {devices/lab_pin.sym} 1740 260 0 0 {name=l32 lab=CB31}
+C {devices/lab_pin.sym} 1740 240 0 0 {name=l31 lab=C24}
+C {devices/lab_pin.sym} 1740 260 0 0 {name=l32 lab=CB24}
 C {devices/lab_pin.sym} 1940 200 0 1 {name=l33 lab=OUT}
 C {devices/lab_pin.sym} 1940 220 0 1 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 1940 240 0 1 {name=l35 lab=VSS}
@@ -129,196 +129,196 @@ C {trim8_dummy.sym} 2200 200 0 0 {name=XD1_5}
 C {devices/lab_pin.sym} 2300 200 0 1 {name=l36 lab=VSS}
 C {trim8_dummy.sym} 400 400 0 0 {name=XD2_0}
 C {devices/lab_pin.sym} 500 400 0 1 {name=l37 lab=VSS}
-C {trim8_unit.sym} 760 400 0 0 {name=XC25}
-C {devices/lab_pin.sym} 660 400 0 0 {name=l38 lab=VB}
-C {devices/lab_pin.sym} 660 420 0 0 {name=l39 lab=VCAS}
-C {devices/lab_pin.sym} 660 440 0 0 {name=l40 lab=C25}
-C {devices/lab_pin.sym} 660 460 0 0 {name=l41 lab=CB25}
-C {devices/lab_pin.sym} 860 400 0 1 {name=l42 lab=OUT}
-C {devices/lab_pin.sym} 860 420 0 1 {name=l43 lab=VDD}
-C {devices/lab_pin.sym} 860 440 0 1 {name=l44 lab=VSS}
-C {trim8_unit.sym} 1120 400 0 0 {name=XC5}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l45 lab=VB}
-C {devices/lab_pin.sym} 1020 420 0 0 {name=l46 lab=VCAS}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l47 lab=C5}
-C {devices/lab_pin.sym} 1020 460 0 0 {name=l48 lab=CB5}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l49 lab=OUT}
-C {devices/lab_pin.sym} 1220 420 0 1 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 1220 440 0 1 {name=l51 lab=VSS}
-C {trim8_unit.sym} 1480 400 0 0 {name=XC7}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l52 lab=VB}
-C {devices/lab_pin.sym} 1380 420 0 0 {name=l53 lab=VCAS}
-C {devices/lab_pin.sym} 1380 440 0 0 {name=l54 lab=C7}
-C {devices/lab_pin.sym} 1380 460 0 0 {name=l55 lab=CB7}
-C {devices/lab_pin.sym} 1580 400 0 1 {name=l56 lab=OUT}
-C {devices/lab_pin.sym} 1580 420 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1580 440 0 1 {name=l58 lab=VSS}
-C {trim8_unit.sym} 1840 400 0 0 {name=XC27}
-C {devices/lab_pin.sym} 1740 400 0 0 {name=l59 lab=VB}
-C {devices/lab_pin.sym} 1740 420 0 0 {name=l60 lab=VCAS}
-C {devices/lab_pin.sym} 1740 440 0 0 {name=l61 lab=C27}
-C {devices/lab_pin.sym} 1740 460 0 0 {name=l62 lab=CB27}
-C {devices/lab_pin.sym} 1940 400 0 1 {name=l63 lab=OUT}
-C {devices/lab_pin.sym} 1940 420 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 1940 440 0 1 {name=l65 lab=VSS}
+C {trim8_dummy.sym} 760 400 0 0 {name=XD2_1}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l38 lab=VSS}
+C {trim8_unit.sym} 1120 400 0 0 {name=XC7}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l39 lab=VB}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l40 lab=VCAS}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l41 lab=C7}
+C {devices/lab_pin.sym} 1020 460 0 0 {name=l42 lab=CB7}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l43 lab=OUT}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 1220 440 0 1 {name=l45 lab=VSS}
+C {trim8_unit.sym} 1480 400 0 0 {name=XC10}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l46 lab=VB}
+C {devices/lab_pin.sym} 1380 420 0 0 {name=l47 lab=VCAS}
+C {devices/lab_pin.sym} 1380 440 0 0 {name=l48 lab=C10}
+C {devices/lab_pin.sym} 1380 460 0 0 {name=l49 lab=CB10}
+C {devices/lab_pin.sym} 1580 400 0 1 {name=l50 lab=OUT}
+C {devices/lab_pin.sym} 1580 420 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 1580 440 0 1 {name=l52 lab=VSS}
+C {trim8_unit.sym} 1840 400 0 0 {name=XC30}
+C {devices/lab_pin.sym} 1740 400 0 0 {name=l53 lab=VB}
+C {devices/lab_pin.sym} 1740 420 0 0 {name=l54 lab=VCAS}
+C {devices/lab_pin.sym} 1740 440 0 0 {name=l55 lab=C30}
+C {devices/lab_pin.sym} 1740 460 0 0 {name=l56 lab=CB30}
+C {devices/lab_pin.sym} 1940 400 0 1 {name=l57 lab=OUT}
+C {devices/lab_pin.sym} 1940 420 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 1940 440 0 1 {name=l59 lab=VSS}
 C {trim8_dummy.sym} 2200 400 0 0 {name=XD2_5}
-C {devices/lab_pin.sym} 2300 400 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 2300 400 0 1 {name=l60 lab=VSS}
 C {trim8_dummy.sym} 400 600 0 0 {name=XD3_0}
-C {devices/lab_pin.sym} 500 600 0 1 {name=l67 lab=VSS}
-C {trim8_unit.sym} 760 600 0 0 {name=XC17}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l68 lab=VB}
-C {devices/lab_pin.sym} 660 620 0 0 {name=l69 lab=VCAS}
-C {devices/lab_pin.sym} 660 640 0 0 {name=l70 lab=C17}
-C {devices/lab_pin.sym} 660 660 0 0 {name=l71 lab=CB17}
-C {devices/lab_pin.sym} 860 600 0 1 {name=l72 lab=OUT}
-C {devices/lab_pin.sym} 860 620 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 860 640 0 1 {name=l74 lab=VSS}
-C {trim8_unit.sym} 1120 600 0 0 {name=XC1}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l75 lab=VB}
-C {devices/lab_pin.sym} 1020 620 0 0 {name=l76 lab=VCAS}
-C {devices/lab_pin.sym} 1020 640 0 0 {name=l77 lab=C1}
-C {devices/lab_pin.sym} 1020 660 0 0 {name=l78 lab=CB1}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l79 lab=OUT}
-C {devices/lab_pin.sym} 1220 620 0 1 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 1220 640 0 1 {name=l81 lab=VSS}
-C {trim8_unit.sym} 1480 600 0 0 {name=XC3}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l82 lab=VB}
-C {devices/lab_pin.sym} 1380 620 0 0 {name=l83 lab=VCAS}
-C {devices/lab_pin.sym} 1380 640 0 0 {name=l84 lab=C3}
-C {devices/lab_pin.sym} 1380 660 0 0 {name=l85 lab=CB3}
-C {devices/lab_pin.sym} 1580 600 0 1 {name=l86 lab=OUT}
-C {devices/lab_pin.sym} 1580 620 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 1580 640 0 1 {name=l88 lab=VSS}
-C {trim8_unit.sym} 1840 600 0 0 {name=XC19}
-C {devices/lab_pin.sym} 1740 600 0 0 {name=l89 lab=VB}
-C {devices/lab_pin.sym} 1740 620 0 0 {name=l90 lab=VCAS}
-C {devices/lab_pin.sym} 1740 640 0 0 {name=l91 lab=C19}
-C {devices/lab_pin.sym} 1740 660 0 0 {name=l92 lab=CB19}
-C {devices/lab_pin.sym} 1940 600 0 1 {name=l93 lab=OUT}
-C {devices/lab_pin.sym} 1940 620 0 1 {name=l94 lab=VDD}
-C {devices/lab_pin.sym} 1940 640 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 500 600 0 1 {name=l61 lab=VSS}
+C {trim8_unit.sym} 760 600 0 0 {name=XC1}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l62 lab=VB}
+C {devices/lab_pin.sym} 660 620 0 0 {name=l63 lab=VCAS}
+C {devices/lab_pin.sym} 660 640 0 0 {name=l64 lab=C1}
+C {devices/lab_pin.sym} 660 660 0 0 {name=l65 lab=CB1}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l66 lab=OUT}
+C {devices/lab_pin.sym} 860 620 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 860 640 0 1 {name=l68 lab=VSS}
+C {trim8_unit.sym} 1120 600 0 0 {name=XC5}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l69 lab=VB}
+C {devices/lab_pin.sym} 1020 620 0 0 {name=l70 lab=VCAS}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l71 lab=C5}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l72 lab=CB5}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l73 lab=OUT}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 1220 640 0 1 {name=l75 lab=VSS}
+C {trim8_unit.sym} 1480 600 0 0 {name=XC14}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l76 lab=VB}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l77 lab=VCAS}
+C {devices/lab_pin.sym} 1380 640 0 0 {name=l78 lab=C14}
+C {devices/lab_pin.sym} 1380 660 0 0 {name=l79 lab=CB14}
+C {devices/lab_pin.sym} 1580 600 0 1 {name=l80 lab=OUT}
+C {devices/lab_pin.sym} 1580 620 0 1 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 1580 640 0 1 {name=l82 lab=VSS}
+C {trim8_unit.sym} 1840 600 0 0 {name=XC18}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l83 lab=VB}
+C {devices/lab_pin.sym} 1740 620 0 0 {name=l84 lab=VCAS}
+C {devices/lab_pin.sym} 1740 640 0 0 {name=l85 lab=C18}
+C {devices/lab_pin.sym} 1740 660 0 0 {name=l86 lab=CB18}
+C {devices/lab_pin.sym} 1940 600 0 1 {name=l87 lab=OUT}
+C {devices/lab_pin.sym} 1940 620 0 1 {name=l88 lab=VDD}
+C {devices/lab_pin.sym} 1940 640 0 1 {name=l89 lab=VSS}
 C {trim8_dummy.sym} 2200 600 0 0 {name=XD3_5}
-C {devices/lab_pin.sym} 2300 600 0 1 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 2300 600 0 1 {name=l90 lab=VSS}
 C {trim8_dummy.sym} 400 800 0 0 {name=XD4_0}
-C {devices/lab_pin.sym} 500 800 0 1 {name=l97 lab=VSS}
-C {trim8_unit.sym} 760 800 0 0 {name=XC13}
-C {devices/lab_pin.sym} 660 800 0 0 {name=l98 lab=VB}
-C {devices/lab_pin.sym} 660 820 0 0 {name=l99 lab=VCAS}
-C {devices/lab_pin.sym} 660 840 0 0 {name=l100 lab=C13}
-C {devices/lab_pin.sym} 660 860 0 0 {name=l101 lab=CB13}
-C {devices/lab_pin.sym} 860 800 0 1 {name=l102 lab=OUT}
-C {devices/lab_pin.sym} 860 820 0 1 {name=l103 lab=VDD}
-C {devices/lab_pin.sym} 860 840 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 500 800 0 1 {name=l91 lab=VSS}
+C {trim8_unit.sym} 760 800 0 0 {name=XC21}
+C {devices/lab_pin.sym} 660 800 0 0 {name=l92 lab=VB}
+C {devices/lab_pin.sym} 660 820 0 0 {name=l93 lab=VCAS}
+C {devices/lab_pin.sym} 660 840 0 0 {name=l94 lab=C21}
+C {devices/lab_pin.sym} 660 860 0 0 {name=l95 lab=CB21}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l96 lab=OUT}
+C {devices/lab_pin.sym} 860 820 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 860 840 0 1 {name=l98 lab=VSS}
 C {trim8_unit.sym} 1120 800 0 0 {name=XF2_1}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l105 lab=VB}
-C {devices/lab_pin.sym} 1020 820 0 0 {name=l106 lab=VCAS}
-C {devices/lab_pin.sym} 1020 840 0 0 {name=l107 lab=F2}
-C {devices/lab_pin.sym} 1020 860 0 0 {name=l108 lab=F2B}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l109 lab=FINE}
-C {devices/lab_pin.sym} 1220 820 0 1 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 1220 840 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l99 lab=VB}
+C {devices/lab_pin.sym} 1020 820 0 0 {name=l100 lab=VCAS}
+C {devices/lab_pin.sym} 1020 840 0 0 {name=l101 lab=F2}
+C {devices/lab_pin.sym} 1020 860 0 0 {name=l102 lab=F2B}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l103 lab=FINE}
+C {devices/lab_pin.sym} 1220 820 0 1 {name=l104 lab=VDD}
+C {devices/lab_pin.sym} 1220 840 0 1 {name=l105 lab=VSS}
 C {trim8_unit.sym} 1480 800 0 0 {name=XF1_1}
-C {devices/lab_pin.sym} 1380 800 0 0 {name=l112 lab=VB}
-C {devices/lab_pin.sym} 1380 820 0 0 {name=l113 lab=VCAS}
-C {devices/lab_pin.sym} 1380 840 0 0 {name=l114 lab=F1}
-C {devices/lab_pin.sym} 1380 860 0 0 {name=l115 lab=F1B}
-C {devices/lab_pin.sym} 1580 800 0 1 {name=l116 lab=FINE}
-C {devices/lab_pin.sym} 1580 820 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 1580 840 0 1 {name=l118 lab=VSS}
-C {trim8_unit.sym} 1840 800 0 0 {name=XC15}
-C {devices/lab_pin.sym} 1740 800 0 0 {name=l119 lab=VB}
-C {devices/lab_pin.sym} 1740 820 0 0 {name=l120 lab=VCAS}
-C {devices/lab_pin.sym} 1740 840 0 0 {name=l121 lab=C15}
-C {devices/lab_pin.sym} 1740 860 0 0 {name=l122 lab=CB15}
-C {devices/lab_pin.sym} 1940 800 0 1 {name=l123 lab=OUT}
-C {devices/lab_pin.sym} 1940 820 0 1 {name=l124 lab=VDD}
-C {devices/lab_pin.sym} 1940 840 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l106 lab=VB}
+C {devices/lab_pin.sym} 1380 820 0 0 {name=l107 lab=VCAS}
+C {devices/lab_pin.sym} 1380 840 0 0 {name=l108 lab=F1}
+C {devices/lab_pin.sym} 1380 860 0 0 {name=l109 lab=F1B}
+C {devices/lab_pin.sym} 1580 800 0 1 {name=l110 lab=FINE}
+C {devices/lab_pin.sym} 1580 820 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 1580 840 0 1 {name=l112 lab=VSS}
+C {trim8_unit.sym} 1840 800 0 0 {name=XC16}
+C {devices/lab_pin.sym} 1740 800 0 0 {name=l113 lab=VB}
+C {devices/lab_pin.sym} 1740 820 0 0 {name=l114 lab=VCAS}
+C {devices/lab_pin.sym} 1740 840 0 0 {name=l115 lab=C16}
+C {devices/lab_pin.sym} 1740 860 0 0 {name=l116 lab=CB16}
+C {devices/lab_pin.sym} 1940 800 0 1 {name=l117 lab=OUT}
+C {devices/lab_pin.sym} 1940 820 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 1940 840 0 1 {name=l119 lab=VSS}
 C {trim8_dummy.sym} 2200 800 0 0 {name=XD4_5}
-C {devices/lab_pin.sym} 2300 800 0 1 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 2300 800 0 1 {name=l120 lab=VSS}
 C {trim8_dummy.sym} 400 1000 0 0 {name=XD5_0}
-C {devices/lab_pin.sym} 500 1000 0 1 {name=l127 lab=VSS}
-C {trim8_unit.sym} 760 1000 0 0 {name=XC9}
-C {devices/lab_pin.sym} 660 1000 0 0 {name=l128 lab=VB}
-C {devices/lab_pin.sym} 660 1020 0 0 {name=l129 lab=VCAS}
-C {devices/lab_pin.sym} 660 1040 0 0 {name=l130 lab=C9}
-C {devices/lab_pin.sym} 660 1060 0 0 {name=l131 lab=CB9}
-C {devices/lab_pin.sym} 860 1000 0 1 {name=l132 lab=OUT}
-C {devices/lab_pin.sym} 860 1020 0 1 {name=l133 lab=VDD}
-C {devices/lab_pin.sym} 860 1040 0 1 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 500 1000 0 1 {name=l121 lab=VSS}
+C {trim8_unit.sym} 760 1000 0 0 {name=XC23}
+C {devices/lab_pin.sym} 660 1000 0 0 {name=l122 lab=VB}
+C {devices/lab_pin.sym} 660 1020 0 0 {name=l123 lab=VCAS}
+C {devices/lab_pin.sym} 660 1040 0 0 {name=l124 lab=C23}
+C {devices/lab_pin.sym} 660 1060 0 0 {name=l125 lab=CB23}
+C {devices/lab_pin.sym} 860 1000 0 1 {name=l126 lab=OUT}
+C {devices/lab_pin.sym} 860 1020 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 860 1040 0 1 {name=l128 lab=VSS}
 C {trim8_unit.sym} 1120 1000 0 0 {name=XF4_1}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l135 lab=VB}
-C {devices/lab_pin.sym} 1020 1020 0 0 {name=l136 lab=VCAS}
-C {devices/lab_pin.sym} 1020 1040 0 0 {name=l137 lab=F4}
-C {devices/lab_pin.sym} 1020 1060 0 0 {name=l138 lab=F4B}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l139 lab=FINE}
-C {devices/lab_pin.sym} 1220 1020 0 1 {name=l140 lab=VDD}
-C {devices/lab_pin.sym} 1220 1040 0 1 {name=l141 lab=VSS}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l129 lab=VB}
+C {devices/lab_pin.sym} 1020 1020 0 0 {name=l130 lab=VCAS}
+C {devices/lab_pin.sym} 1020 1040 0 0 {name=l131 lab=F4}
+C {devices/lab_pin.sym} 1020 1060 0 0 {name=l132 lab=F4B}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l133 lab=FINE}
+C {devices/lab_pin.sym} 1220 1020 0 1 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 1220 1040 0 1 {name=l135 lab=VSS}
 C {trim8_unit.sym} 1480 1000 0 0 {name=XF4_2}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l142 lab=VB}
-C {devices/lab_pin.sym} 1380 1020 0 0 {name=l143 lab=VCAS}
-C {devices/lab_pin.sym} 1380 1040 0 0 {name=l144 lab=F4}
-C {devices/lab_pin.sym} 1380 1060 0 0 {name=l145 lab=F4B}
-C {devices/lab_pin.sym} 1580 1000 0 1 {name=l146 lab=FINE}
-C {devices/lab_pin.sym} 1580 1020 0 1 {name=l147 lab=VDD}
-C {devices/lab_pin.sym} 1580 1040 0 1 {name=l148 lab=VSS}
-C {trim8_unit.sym} 1840 1000 0 0 {name=XC11}
-C {devices/lab_pin.sym} 1740 1000 0 0 {name=l149 lab=VB}
-C {devices/lab_pin.sym} 1740 1020 0 0 {name=l150 lab=VCAS}
-C {devices/lab_pin.sym} 1740 1040 0 0 {name=l151 lab=C11}
-C {devices/lab_pin.sym} 1740 1060 0 0 {name=l152 lab=CB11}
-C {devices/lab_pin.sym} 1940 1000 0 1 {name=l153 lab=OUT}
-C {devices/lab_pin.sym} 1940 1020 0 1 {name=l154 lab=VDD}
-C {devices/lab_pin.sym} 1940 1040 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l136 lab=VB}
+C {devices/lab_pin.sym} 1380 1020 0 0 {name=l137 lab=VCAS}
+C {devices/lab_pin.sym} 1380 1040 0 0 {name=l138 lab=F4}
+C {devices/lab_pin.sym} 1380 1060 0 0 {name=l139 lab=F4B}
+C {devices/lab_pin.sym} 1580 1000 0 1 {name=l140 lab=FINE}
+C {devices/lab_pin.sym} 1580 1020 0 1 {name=l141 lab=VDD}
+C {devices/lab_pin.sym} 1580 1040 0 1 {name=l142 lab=VSS}
+C {trim8_unit.sym} 1840 1000 0 0 {name=XC8}
+C {devices/lab_pin.sym} 1740 1000 0 0 {name=l143 lab=VB}
+C {devices/lab_pin.sym} 1740 1020 0 0 {name=l144 lab=VCAS}
+C {devices/lab_pin.sym} 1740 1040 0 0 {name=l145 lab=C8}
+C {devices/lab_pin.sym} 1740 1060 0 0 {name=l146 lab=CB8}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l147 lab=OUT}
+C {devices/lab_pin.sym} 1940 1020 0 1 {name=l148 lab=VDD}
+C {devices/lab_pin.sym} 1940 1040 0 1 {name=l149 lab=VSS}
 C {trim8_dummy.sym} 2200 1000 0 0 {name=XD5_5}
-C {devices/lab_pin.sym} 2300 1000 0 1 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 2300 1000 0 1 {name=l150 lab=VSS}
 C {trim8_dummy.sym} 400 1200 0 0 {name=XD6_0}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l157 lab=VSS}
-C {trim8_unit.sym} 760 1200 0 0 {name=XC12}
-C {devices/lab_pin.sym} 660 1200 0 0 {name=l158 lab=VB}
-C {devices/lab_pin.sym} 660 1220 0 0 {name=l159 lab=VCAS}
-C {devices/lab_pin.sym} 660 1240 0 0 {name=l160 lab=C12}
-C {devices/lab_pin.sym} 660 1260 0 0 {name=l161 lab=CB12}
-C {devices/lab_pin.sym} 860 1200 0 1 {name=l162 lab=OUT}
-C {devices/lab_pin.sym} 860 1220 0 1 {name=l163 lab=VDD}
-C {devices/lab_pin.sym} 860 1240 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l151 lab=VSS}
+C {trim8_unit.sym} 760 1200 0 0 {name=XC19}
+C {devices/lab_pin.sym} 660 1200 0 0 {name=l152 lab=VB}
+C {devices/lab_pin.sym} 660 1220 0 0 {name=l153 lab=VCAS}
+C {devices/lab_pin.sym} 660 1240 0 0 {name=l154 lab=C19}
+C {devices/lab_pin.sym} 660 1260 0 0 {name=l155 lab=CB19}
+C {devices/lab_pin.sym} 860 1200 0 1 {name=l156 lab=OUT}
+C {devices/lab_pin.sym} 860 1220 0 1 {name=l157 lab=VDD}
+C {devices/lab_pin.sym} 860 1240 0 1 {name=l158 lab=VSS}
 C {trim8_unit.sym} 1120 1200 0 0 {name=XF4_3}
-C {devices/lab_pin.sym} 1020 1200 0 0 {name=l165 lab=VB}
-C {devices/lab_pin.sym} 1020 1220 0 0 {name=l166 lab=VCAS}
-C {devices/lab_pin.sym} 1020 1240 0 0 {name=l167 lab=F4}
-C {devices/lab_pin.sym} 1020 1260 0 0 {name=l168 lab=F4B}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l169 lab=FINE}
-C {devices/lab_pin.sym} 1220 1220 0 1 {name=l170 lab=VDD}
-C {devices/lab_pin.sym} 1220 1240 0 1 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l159 lab=VB}
+C {devices/lab_pin.sym} 1020 1220 0 0 {name=l160 lab=VCAS}
+C {devices/lab_pin.sym} 1020 1240 0 0 {name=l161 lab=F4}
+C {devices/lab_pin.sym} 1020 1260 0 0 {name=l162 lab=F4B}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l163 lab=FINE}
+C {devices/lab_pin.sym} 1220 1220 0 1 {name=l164 lab=VDD}
+C {devices/lab_pin.sym} 1220 1240 0 1 {name=l165 lab=VSS}
 C {trim8_unit.sym} 1480 1200 0 0 {name=XF4_4}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l172 lab=VB}
-C {devices/lab_pin.sym} 1380 1220 0 0 {name=l173 lab=VCAS}
-C {devices/lab_pin.sym} 1380 1240 0 0 {name=l174 lab=F4}
-C {devices/lab_pin.sym} 1380 1260 0 0 {name=l175 lab=F4B}
-C {devices/lab_pin.sym} 1580 1200 0 1 {name=l176 lab=FINE}
-C {devices/lab_pin.sym} 1580 1220 0 1 {name=l177 lab=VDD}
-C {devices/lab_pin.sym} 1580 1240 0 1 {name=l178 lab=VSS}
-C {trim8_unit.sym} 1840 1200 0 0 {name=XC10}
-C {devices/lab_pin.sym} 1740 1200 0 0 {name=l179 lab=VB}
-C {devices/lab_pin.sym} 1740 1220 0 0 {name=l180 lab=VCAS}
-C {devices/lab_pin.sym} 1740 1240 0 0 {name=l181 lab=C10}
-C {devices/lab_pin.sym} 1740 1260 0 0 {name=l182 lab=CB10}
-C {devices/lab_pin.sym} 1940 1200 0 1 {name=l183 lab=OUT}
-C {devices/lab_pin.sym} 1940 1220 0 1 {name=l184 lab=VDD}
-C {devices/lab_pin.sym} 1940 1240 0 1 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l166 lab=VB}
+C {devices/lab_pin.sym} 1380 1220 0 0 {name=l167 lab=VCAS}
+C {devices/lab_pin.sym} 1380 1240 0 0 {name=l168 lab=F4}
+C {devices/lab_pin.sym} 1380 1260 0 0 {name=l169 lab=F4B}
+C {devices/lab_pin.sym} 1580 1200 0 1 {name=l170 lab=FINE}
+C {devices/lab_pin.sym} 1580 1220 0 1 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 1580 1240 0 1 {name=l172 lab=VSS}
+C {trim8_unit.sym} 1840 1200 0 0 {name=XC28}
+C {devices/lab_pin.sym} 1740 1200 0 0 {name=l173 lab=VB}
+C {devices/lab_pin.sym} 1740 1220 0 0 {name=l174 lab=VCAS}
+C {devices/lab_pin.sym} 1740 1240 0 0 {name=l175 lab=C28}
+C {devices/lab_pin.sym} 1740 1260 0 0 {name=l176 lab=CB28}
+C {devices/lab_pin.sym} 1940 1200 0 1 {name=l177 lab=OUT}
+C {devices/lab_pin.sym} 1940 1220 0 1 {name=l178 lab=VDD}
+C {devices/lab_pin.sym} 1940 1240 0 1 {name=l179 lab=VSS}
 C {trim8_dummy.sym} 2200 1200 0 0 {name=XD6_5}
-C {devices/lab_pin.sym} 2300 1200 0 1 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 2300 1200 0 1 {name=l180 lab=VSS}
 C {trim8_dummy.sym} 400 1400 0 0 {name=XD7_0}
-C {devices/lab_pin.sym} 500 1400 0 1 {name=l187 lab=VSS}
-C {trim8_unit.sym} 760 1400 0 0 {name=XC16}
-C {devices/lab_pin.sym} 660 1400 0 0 {name=l188 lab=VB}
-C {devices/lab_pin.sym} 660 1420 0 0 {name=l189 lab=VCAS}
-C {devices/lab_pin.sym} 660 1440 0 0 {name=l190 lab=C16}
-C {devices/lab_pin.sym} 660 1460 0 0 {name=l191 lab=CB16}
-C {devices/lab_pin.sym} 860 1400 0 1 {name=l192 lab=OUT}
-C {devices/lab_pin.sym} 860 1420 0 1 {name=l193 lab=VDD}
-C {devices/lab_pin.sym} 860 1440 0 1 {name=l194 lab=VSS}
-C {trim8_dummy.sym} 1120 1400 0 0 {name=XD7_2}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 500 1400 0 1 {name=l181 lab=VSS}
+C {trim8_unit.sym} 760 1400 0 0 {name=XC15}
+C {devices/lab_pin.sym} 660 1400 0 0 {name=l182 lab=VB}
+C {devices/lab_pin.sym} 660 1420 0 0 {name=l183 lab=VCAS}
+C {devices/lab_pin.sym} 660 1440 0 0 {name=l184 lab=C15}
+C {devices/lab_pin.sym} 660 1460 0 0 {name=l185 lab=CB15}
+C {devices/lab_pin.sym} 860 1400 0 1 {name=l186 lab=OUT}
+C {devices/lab_pin.sym} 860 1420 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 860 1440 0 1 {name=l188 lab=VSS}
+C {trim8_unit.sym} 1120 1400 0 0 {name=XC29}
+C {devices/lab_pin.sym} 1020 1400 0 0 {name=l189 lab=VB}
+C {devices/lab_pin.sym} 1020 1420 0 0 {name=l190 lab=VCAS}
+C {devices/lab_pin.sym} 1020 1440 0 0 {name=l191 lab=C29}
+C {devices/lab_pin.sym} 1020 1460 0 0 {name=l192 lab=CB29}
+C {devices/lab_pin.sym} 1220 1400 0 1 {name=l193 lab=OUT}
+C {devices/lab_pin.sym} 1220 1420 0 1 {name=l194 lab=VDD}
+C {devices/lab_pin.sym} 1220 1440 0 1 {name=l195 lab=VSS}
 C {trim8_unit.sym} 1480 1400 0 0 {name=XF2_2}
 C {devices/lab_pin.sym} 1380 1400 0 0 {name=l196 lab=VB}
 C {devices/lab_pin.sym} 1380 1420 0 0 {name=l197 lab=VCAS}
@@ -327,11 +327,11 @@ C {devices/lab_pin.sym} 1380 1460 0 0 {name=l199 lab=F2B}
 C {devices/lab_pin.sym} 1580 1400 0 1 {name=l200 lab=FINE}
 C {devices/lab_pin.sym} 1580 1420 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 1580 1440 0 1 {name=l202 lab=VSS}
-C {trim8_unit.sym} 1840 1400 0 0 {name=XC14}
+C {trim8_unit.sym} 1840 1400 0 0 {name=XC20}
 C {devices/lab_pin.sym} 1740 1400 0 0 {name=l203 lab=VB}
 C {devices/lab_pin.sym} 1740 1420 0 0 {name=l204 lab=VCAS}
-C {devices/lab_pin.sym} 1740 1440 0 0 {name=l205 lab=C14}
-C {devices/lab_pin.sym} 1740 1460 0 0 {name=l206 lab=CB14}
+C {devices/lab_pin.sym} 1740 1440 0 0 {name=l205 lab=C20}
+C {devices/lab_pin.sym} 1740 1460 0 0 {name=l206 lab=CB20}
 C {devices/lab_pin.sym} 1940 1400 0 1 {name=l207 lab=OUT}
 C {devices/lab_pin.sym} 1940 1420 0 1 {name=l208 lab=VDD}
 C {devices/lab_pin.sym} 1940 1440 0 1 {name=l209 lab=VSS}
@@ -339,35 +339,35 @@ C {trim8_dummy.sym} 2200 1400 0 0 {name=XD7_5}
 C {devices/lab_pin.sym} 2300 1400 0 1 {name=l210 lab=VSS}
 C {trim8_dummy.sym} 400 1600 0 0 {name=XD8_0}
 C {devices/lab_pin.sym} 500 1600 0 1 {name=l211 lab=VSS}
-C {trim8_unit.sym} 760 1600 0 0 {name=XC20}
+C {trim8_unit.sym} 760 1600 0 0 {name=XC17}
 C {devices/lab_pin.sym} 660 1600 0 0 {name=l212 lab=VB}
 C {devices/lab_pin.sym} 660 1620 0 0 {name=l213 lab=VCAS}
-C {devices/lab_pin.sym} 660 1640 0 0 {name=l214 lab=C20}
-C {devices/lab_pin.sym} 660 1660 0 0 {name=l215 lab=CB20}
+C {devices/lab_pin.sym} 660 1640 0 0 {name=l214 lab=C17}
+C {devices/lab_pin.sym} 660 1660 0 0 {name=l215 lab=CB17}
 C {devices/lab_pin.sym} 860 1600 0 1 {name=l216 lab=OUT}
 C {devices/lab_pin.sym} 860 1620 0 1 {name=l217 lab=VDD}
 C {devices/lab_pin.sym} 860 1640 0 1 {name=l218 lab=VSS}
-C {trim8_unit.sym} 1120 1600 0 0 {name=XC4}
+C {trim8_unit.sym} 1120 1600 0 0 {name=XC25}
 C {devices/lab_pin.sym} 1020 1600 0 0 {name=l219 lab=VB}
 C {devices/lab_pin.sym} 1020 1620 0 0 {name=l220 lab=VCAS}
-C {devices/lab_pin.sym} 1020 1640 0 0 {name=l221 lab=C4}
-C {devices/lab_pin.sym} 1020 1660 0 0 {name=l222 lab=CB4}
+C {devices/lab_pin.sym} 1020 1640 0 0 {name=l221 lab=C25}
+C {devices/lab_pin.sym} 1020 1660 0 0 {name=l222 lab=CB25}
 C {devices/lab_pin.sym} 1220 1600 0 1 {name=l223 lab=OUT}
 C {devices/lab_pin.sym} 1220 1620 0 1 {name=l224 lab=VDD}
 C {devices/lab_pin.sym} 1220 1640 0 1 {name=l225 lab=VSS}
-C {trim8_unit.sym} 1480 1600 0 0 {name=XC2}
+C {trim8_unit.sym} 1480 1600 0 0 {name=XC26}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l226 lab=VB}
 C {devices/lab_pin.sym} 1380 1620 0 0 {name=l227 lab=VCAS}
-C {devices/lab_pin.sym} 1380 1640 0 0 {name=l228 lab=C2}
-C {devices/lab_pin.sym} 1380 1660 0 0 {name=l229 lab=CB2}
+C {devices/lab_pin.sym} 1380 1640 0 0 {name=l228 lab=C26}
+C {devices/lab_pin.sym} 1380 1660 0 0 {name=l229 lab=CB26}
 C {devices/lab_pin.sym} 1580 1600 0 1 {name=l230 lab=OUT}
 C {devices/lab_pin.sym} 1580 1620 0 1 {name=l231 lab=VDD}
 C {devices/lab_pin.sym} 1580 1640 0 1 {name=l232 lab=VSS}
-C {trim8_unit.sym} 1840 1600 0 0 {name=XC18}
+C {trim8_unit.sym} 1840 1600 0 0 {name=XC22}
 C {devices/lab_pin.sym} 1740 1600 0 0 {name=l233 lab=VB}
 C {devices/lab_pin.sym} 1740 1620 0 0 {name=l234 lab=VCAS}
-C {devices/lab_pin.sym} 1740 1640 0 0 {name=l235 lab=C18}
-C {devices/lab_pin.sym} 1740 1660 0 0 {name=l236 lab=CB18}
+C {devices/lab_pin.sym} 1740 1640 0 0 {name=l235 lab=C22}
+C {devices/lab_pin.sym} 1740 1660 0 0 {name=l236 lab=CB22}
 C {devices/lab_pin.sym} 1940 1600 0 1 {name=l237 lab=OUT}
 C {devices/lab_pin.sym} 1940 1620 0 1 {name=l238 lab=VDD}
 C {devices/lab_pin.sym} 1940 1640 0 1 {name=l239 lab=VSS}
@@ -375,35 +375,35 @@ C {trim8_dummy.sym} 2200 1600 0 0 {name=XD8_5}
 C {devices/lab_pin.sym} 2300 1600 0 1 {name=l240 lab=VSS}
 C {trim8_dummy.sym} 400 1800 0 0 {name=XD9_0}
 C {devices/lab_pin.sym} 500 1800 0 1 {name=l241 lab=VSS}
-C {trim8_unit.sym} 760 1800 0 0 {name=XC28}
+C {trim8_unit.sym} 760 1800 0 0 {name=XC31}
 C {devices/lab_pin.sym} 660 1800 0 0 {name=l242 lab=VB}
 C {devices/lab_pin.sym} 660 1820 0 0 {name=l243 lab=VCAS}
-C {devices/lab_pin.sym} 660 1840 0 0 {name=l244 lab=C28}
-C {devices/lab_pin.sym} 660 1860 0 0 {name=l245 lab=CB28}
+C {devices/lab_pin.sym} 660 1840 0 0 {name=l244 lab=C31}
+C {devices/lab_pin.sym} 660 1860 0 0 {name=l245 lab=CB31}
 C {devices/lab_pin.sym} 860 1800 0 1 {name=l246 lab=OUT}
 C {devices/lab_pin.sym} 860 1820 0 1 {name=l247 lab=VDD}
 C {devices/lab_pin.sym} 860 1840 0 1 {name=l248 lab=VSS}
-C {trim8_unit.sym} 1120 1800 0 0 {name=XC8}
+C {trim8_unit.sym} 1120 1800 0 0 {name=XC11}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l249 lab=VB}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l250 lab=VCAS}
-C {devices/lab_pin.sym} 1020 1840 0 0 {name=l251 lab=C8}
-C {devices/lab_pin.sym} 1020 1860 0 0 {name=l252 lab=CB8}
+C {devices/lab_pin.sym} 1020 1840 0 0 {name=l251 lab=C11}
+C {devices/lab_pin.sym} 1020 1860 0 0 {name=l252 lab=CB11}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l253 lab=OUT}
 C {devices/lab_pin.sym} 1220 1820 0 1 {name=l254 lab=VDD}
 C {devices/lab_pin.sym} 1220 1840 0 1 {name=l255 lab=VSS}
-C {trim8_unit.sym} 1480 1800 0 0 {name=XC6}
+C {trim8_unit.sym} 1480 1800 0 0 {name=XC4}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l256 lab=VB}
 C {devices/lab_pin.sym} 1380 1820 0 0 {name=l257 lab=VCAS}
-C {devices/lab_pin.sym} 1380 1840 0 0 {name=l258 lab=C6}
-C {devices/lab_pin.sym} 1380 1860 0 0 {name=l259 lab=CB6}
+C {devices/lab_pin.sym} 1380 1840 0 0 {name=l258 lab=C4}
+C {devices/lab_pin.sym} 1380 1860 0 0 {name=l259 lab=CB4}
 C {devices/lab_pin.sym} 1580 1800 0 1 {name=l260 lab=OUT}
 C {devices/lab_pin.sym} 1580 1820 0 1 {name=l261 lab=VDD}
 C {devices/lab_pin.sym} 1580 1840 0 1 {name=l262 lab=VSS}
-C {trim8_unit.sym} 1840 1800 0 0 {name=XC26}
+C {trim8_unit.sym} 1840 1800 0 0 {name=XC6}
 C {devices/lab_pin.sym} 1740 1800 0 0 {name=l263 lab=VB}
 C {devices/lab_pin.sym} 1740 1820 0 0 {name=l264 lab=VCAS}
-C {devices/lab_pin.sym} 1740 1840 0 0 {name=l265 lab=C26}
-C {devices/lab_pin.sym} 1740 1860 0 0 {name=l266 lab=CB26}
+C {devices/lab_pin.sym} 1740 1840 0 0 {name=l265 lab=C6}
+C {devices/lab_pin.sym} 1740 1860 0 0 {name=l266 lab=CB6}
 C {devices/lab_pin.sym} 1940 1800 0 1 {name=l267 lab=OUT}
 C {devices/lab_pin.sym} 1940 1820 0 1 {name=l268 lab=VDD}
 C {devices/lab_pin.sym} 1940 1840 0 1 {name=l269 lab=VSS}
@@ -411,32 +411,32 @@ C {trim8_dummy.sym} 2200 1800 0 0 {name=XD9_5}
 C {devices/lab_pin.sym} 2300 1800 0 1 {name=l270 lab=VSS}
 C {trim8_dummy.sym} 400 2000 0 0 {name=XD10_0}
 C {devices/lab_pin.sym} 500 2000 0 1 {name=l271 lab=VSS}
-C {trim8_dummy.sym} 760 2000 0 0 {name=XD10_1}
-C {devices/lab_pin.sym} 860 2000 0 1 {name=l272 lab=VSS}
-C {trim8_unit.sym} 1120 2000 0 0 {name=XC24}
-C {devices/lab_pin.sym} 1020 2000 0 0 {name=l273 lab=VB}
-C {devices/lab_pin.sym} 1020 2020 0 0 {name=l274 lab=VCAS}
-C {devices/lab_pin.sym} 1020 2040 0 0 {name=l275 lab=C24}
-C {devices/lab_pin.sym} 1020 2060 0 0 {name=l276 lab=CB24}
-C {devices/lab_pin.sym} 1220 2000 0 1 {name=l277 lab=OUT}
-C {devices/lab_pin.sym} 1220 2020 0 1 {name=l278 lab=VDD}
-C {devices/lab_pin.sym} 1220 2040 0 1 {name=l279 lab=VSS}
-C {trim8_unit.sym} 1480 2000 0 0 {name=XC22}
-C {devices/lab_pin.sym} 1380 2000 0 0 {name=l280 lab=VB}
-C {devices/lab_pin.sym} 1380 2020 0 0 {name=l281 lab=VCAS}
-C {devices/lab_pin.sym} 1380 2040 0 0 {name=l282 lab=C22}
-C {devices/lab_pin.sym} 1380 2060 0 0 {name=l283 lab=CB22}
-C {devices/lab_pin.sym} 1580 2000 0 1 {name=l284 lab=OUT}
-C {devices/lab_pin.sym} 1580 2020 0 1 {name=l285 lab=VDD}
-C {devices/lab_pin.sym} 1580 2040 0 1 {name=l286 lab=VSS}
-C {trim8_unit.sym} 1840 2000 0 0 {name=XC30}
-C {devices/lab_pin.sym} 1740 2000 0 0 {name=l287 lab=VB}
-C {devices/lab_pin.sym} 1740 2020 0 0 {name=l288 lab=VCAS}
-C {devices/lab_pin.sym} 1740 2040 0 0 {name=l289 lab=C30}
-C {devices/lab_pin.sym} 1740 2060 0 0 {name=l290 lab=CB30}
-C {devices/lab_pin.sym} 1940 2000 0 1 {name=l291 lab=OUT}
-C {devices/lab_pin.sym} 1940 2020 0 1 {name=l292 lab=VDD}
-C {devices/lab_pin.sym} 1940 2040 0 1 {name=l293 lab=VSS}
+C {trim8_unit.sym} 760 2000 0 0 {name=XC9}
+C {devices/lab_pin.sym} 660 2000 0 0 {name=l272 lab=VB}
+C {devices/lab_pin.sym} 660 2020 0 0 {name=l273 lab=VCAS}
+C {devices/lab_pin.sym} 660 2040 0 0 {name=l274 lab=C9}
+C {devices/lab_pin.sym} 660 2060 0 0 {name=l275 lab=CB9}
+C {devices/lab_pin.sym} 860 2000 0 1 {name=l276 lab=OUT}
+C {devices/lab_pin.sym} 860 2020 0 1 {name=l277 lab=VDD}
+C {devices/lab_pin.sym} 860 2040 0 1 {name=l278 lab=VSS}
+C {trim8_unit.sym} 1120 2000 0 0 {name=XC13}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l279 lab=VB}
+C {devices/lab_pin.sym} 1020 2020 0 0 {name=l280 lab=VCAS}
+C {devices/lab_pin.sym} 1020 2040 0 0 {name=l281 lab=C13}
+C {devices/lab_pin.sym} 1020 2060 0 0 {name=l282 lab=CB13}
+C {devices/lab_pin.sym} 1220 2000 0 1 {name=l283 lab=OUT}
+C {devices/lab_pin.sym} 1220 2020 0 1 {name=l284 lab=VDD}
+C {devices/lab_pin.sym} 1220 2040 0 1 {name=l285 lab=VSS}
+C {trim8_unit.sym} 1480 2000 0 0 {name=XC2}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=l286 lab=VB}
+C {devices/lab_pin.sym} 1380 2020 0 0 {name=l287 lab=VCAS}
+C {devices/lab_pin.sym} 1380 2040 0 0 {name=l288 lab=C2}
+C {devices/lab_pin.sym} 1380 2060 0 0 {name=l289 lab=CB2}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=l290 lab=OUT}
+C {devices/lab_pin.sym} 1580 2020 0 1 {name=l291 lab=VDD}
+C {devices/lab_pin.sym} 1580 2040 0 1 {name=l292 lab=VSS}
+C {trim8_dummy.sym} 1840 2000 0 0 {name=XD10_4}
+C {devices/lab_pin.sym} 1940 2000 0 1 {name=l293 lab=VSS}
 C {trim8_dummy.sym} 2200 2000 0 0 {name=XD10_5}
 C {devices/lab_pin.sym} 2300 2000 0 1 {name=l294 lab=VSS}
 C {trim8_dummy.sym} 400 2200 0 0 {name=XD11_0}

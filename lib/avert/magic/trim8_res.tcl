@@ -33,44 +33,36 @@ sky130::${res_device}_draw $params
 # below read the box in internal units, so switch back first.
 units internal
 
-# Find the end pads
-set half_width [expr {$res_w / 2.0}]
-set reach [expr {$res_l / 2.0 + 5.0}]
-set pads {}
-foreach {low high} [list 0 $reach -$reach 0] {
-    box -${half_width}um ${low}um ${half_width}um ${high}um
-    select area metal1
-    lappend pads [lmap value [select bbox] {magic::i2u $value}]
-    select clear
+namespace eval resistor {
+    namespace path ::avert::draw
 }
 
-# Lift each end pad to metal2
-foreach pad $pads {
-    lassign $pad left bottom right top
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint metal2
-    box -0.13um [expr {$bottom + 0.06}]um 0.13um [expr {$top - 0.06}]um
-    sky130::via1_draw
+proc resistor::finish {} {
+    global res_w res_l res_device
+
+    # Find the end pads
+    set half_width [expr {$res_w / 2.0}]
+    set reach [expr {$res_l / 2.0 + 5.0}]
+    set pads [list [extent metal1 -$half_width 0 $half_width $reach] \
+                  [extent metal1 -$half_width -$reach $half_width 0]]
+
+    # Lift each end pad to metal2
+    foreach pad $pads {
+        lassign $pad left bottom right top
+        rect metal2 $left $bottom $right $top
+        setbox -0.13 [expr {$bottom + 0.06}] 0.13 [expr {$top - 0.06}]
+        sky130::via1_draw
+    }
+
+    # Label the ports
+    pin A metal2 [lindex $pads 0] 1
+    pin B metal2 [lindex $pads 1] 2
+
+    # Label the left ring strip
+    set left [lindex [extent metal1 -$reach -$reach $reach $reach] 0]
+    pin VSS metal1 [list $left -1 [expr {$left + 0.23}] 1] 3
+
+    puts "trim8_res: $res_device w=$res_w l=$res_l"
 }
 
-# Label the ports
-lassign [lindex $pads 0] left bottom right top
-box ${left}um ${bottom}um ${right}um ${top}um
-label A c metal2
-port make 1
-
-lassign [lindex $pads 1] left bottom right top
-box ${left}um ${bottom}um ${right}um ${top}um
-label B c metal2
-port make 2
-
-# Label the left ring strip
-box -${reach}um -${reach}um ${reach}um ${reach}um
-select area metal1
-set left [magic::i2u [lindex [select bbox] 0]]
-select clear
-box ${left}um -1um [expr {$left + 0.23}]um 1um
-label VSS c metal1
-port make 3
-
-puts "trim8_res: $res_device w=$res_w l=$res_l"
+resistor::finish

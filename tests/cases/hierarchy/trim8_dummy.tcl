@@ -1,0 +1,1 @@
+# trim8 dummy case for the build tests

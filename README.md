@@ -18,6 +18,8 @@ The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic,
 
 `make signoff CONFIG=trim8` builds the netlists and GDS from the emitted views, makes the copies that signoff compares with the committed files (the views emitted again into build/emit, the devices characterised again into build/data and trim8 sized again into build/cfg), and runs `signoff run signoff/trim8.toml`, the project's sign-off. On this machine (8 cores) it took 5 min 24 s of wall time and 34 CPU minutes on a clean clone of commit 0963830 with an empty HOME, and ended SIGNOFF OPEN. `signoff` is a tool that the project uses as it is installed. Only its last line SIGNOFF PASS means that a block is signed off. While signoff/pending holds rows, as it does today, the run ends SIGNOFF OPEN, which means that every failure is an open item of that list. `make test` runs the unit tests and prints each test file's results, the listed misses of tests/misses among them. It took 345 s of wall time and 6.4 CPU minutes in the CI run of commit bbc4e6d on this machine.
 
+`make gds` draws the layout of every script in magic/trim8 with Magic into build/mag and build/gds. A parent's script names the cells it places in one `set subcells` line, so make builds the sub-cells first and rebuilds a cell's layout whenever any cell under it changes. A change to lib/avert/draw.tcl or lib/avert/magic_build.tcl rebuilds every layout. A subcells line that names a cell without a script, or a loop of placements, stops make with a message that names the cells.
+
 To run one file or some of its tests, you give the runner tcltest's own options -file, -notfile, -match and -skip, each a list of glob patterns, as in `tclsh tests/all.tcl -file settling.test -match 'settling-2.*'` or `make test TESTFLAGS="-file settling.test -match 'settling-2.*'"`. Tests that -match or -skip leave out are reported as not selected, while a test skipped by a constraint still fails the run, and so does a selection that runs no test.
 
 `bash .ci/run` does all of it on a clean clone, one step at a time with the time of each: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again (`make data-check`), sizes trim8 again (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
@@ -78,14 +80,14 @@ The real jobs take longer. `make data` characterises the three devices at four c
 |---|---|---|
 | `./avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under build/data/sky130/ (doc/characterise.rst) | built |
 | `./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst), estimates the noise and writes the configuration (doc/size.rst); with `-noise 100u` it also looks for the least-area change that meets a noise limit (doc/noise.rst) | built |
-| `./avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit and trim8_res | schematics built, other layouts open |
+| `./avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit, trim8_dummy and trim8_res (doc/layout.rst) | schematics built, layouts of the unit, the dummy and the resistor built, other layouts open |
 | `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off, with the unit, bias, linearity, settling and noise benches (doc/linearity.rst, doc/settling.rst, doc/noise.rst) | built |
 
 `./avert help`, `./avert COMMAND -help` and `./avert COMMAND --help` print a command's options with their defaults. `make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables in data/sky130. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the committed views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
 
 ## Viewing the results
 
-doc/schematic.rst (Viewing the results) gives the commands that open the schematics in xschem and the layouts in Magic and KLayout. doc/characterise.rst links the plots that `make plots` draws.
+doc/schematic.rst (Viewing the results) gives the commands that open the schematics in xschem and the layouts in Magic and KLayout. doc/characterise.rst links the plots that `make plots` draws. `make pictures` draws a PNG of every built layout into build/pictures with KLayout, run by `$PYTHON_EXE`, which must name a Python that has the klayout module (doc/layout.rst).
 
 ## Tools
 
@@ -104,6 +106,6 @@ Every tool that the specification names is served on this machine (ngspice 45, x
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | trim8.toml, the locked trim8.limits.toml and pending |
 | tests/ | tcltest files, tests/cases (own inputs, the stand-in ngspice of tests/cases/standin among them), tests/standin.tcl (its helpers for the test files), tests/faults (patches), tests/misses (listed misses) |
-| doc/ | the design review table and the design guides |
+| doc/ | the design review table and the design guides, doc/pictures the layout pictures that `make doc-pictures` draws |
 
 GDS, .mag files, netlists, plots and extraction output are written under build/ and never committed.
