@@ -50,7 +50,9 @@ array. The cell is 15.96 × 5.96 µm, 95.1 µm², and its source gates (three
 The cell abuts on all four sides. The tap, the VSS rail and the column lines
 run to the cell edges and join their neighbours', diffusion stays 0.2 µm
 from the side edges and the pads stay 0.05 µm below the top edge. A 3 × 3
-tile of units and dummies in alternation is clean in Magic's full DRC.
+tile of units and dummies in alternation is clean in Magic's full DRC
+(layout-2.3), and the kit's KLayout deck (``klayout -b -r
+sky130A_mr.drc`` with feol and beol on) found nothing in the same tile.
 
 Dummy
 -----
@@ -61,7 +63,8 @@ to VSS, the inner nodes of the stack included: both finger columns run down
 to the tap, the drain link runs on to the cascode's source column, and a
 metal 1 bar along the pad row joins every pad to the VSS column. Its
 schematic ties every terminal to VSS as well, so each of its six devices has
-drain, gate and source on one net and LVS drops it as a shorted dummy.
+drain, gate and source on one net, which signoff's LVS treats as a shorted
+dummy.
 
 .. image:: pictures/trim8_dummy.png
    :width: 100%

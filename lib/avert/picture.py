@@ -129,8 +129,8 @@ def frame(box, width):
     return height, db.DBox(centre_x - half_width, bottom, centre_x + half_width, top)
 
 
+# Name the generator in a tEXt chunk after IHDR
 def note_generator(path, gds):
-    """Put the generator's note in a tEXt chunk right after IHDR."""
     with open(path, "rb") as handle:
         data = handle.read()
     if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
