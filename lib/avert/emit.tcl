@@ -36,12 +36,7 @@ proc ::avert::emit::run {params xschem_dir magic_dir header} {
 # Describe the array plan in one line
 proc ::avert::emit::plan_line {params} {
     package require avert::plan
-    set fine [dict get $params fine]
-    set shape {}
-    foreach key {plan_columns plan_rows} {
-        lappend shape [expr {[dict exists $params $key] ? [dict get $params $key] : ""}]
-    }
-    set plan [::avert::plan::grid $fine [expr {[dict get $params bits] - $fine}] {*}$shape]
+    set plan [::avert::plan::configured $params]
     set counts [dict create dummy 0 spare 0 unit 0]
     foreach slot [dict get $plan slots] {
         set role [lindex $slot 2]

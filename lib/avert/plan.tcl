@@ -119,6 +119,18 @@ proc ::avert::plan::grid {fine coarse {columns ""} {rows ""}} {
                        fine $fine coarse $coarse slots $slots spare $spare]]
 }
 
+# Lay out the plan of a configuration
+# Takes the fine and coarse counts from fine and bits, and the grid from
+# plan_columns and plan_rows where the configuration gives them.
+proc ::avert::plan::configured {params} {
+    set fine [dict get $params fine]
+    set shape {}
+    foreach key {plan_columns plan_rows} {
+        lappend shape [expr {[dict exists $params $key] ? [dict get $params $key] : ""}]
+    }
+    return [grid $fine [expr {[dict get $params bits] - $fine}] {*}$shape]
+}
+
 # Check a plan and return it
 # Every slot of the grid is given once with a role, the ring holds dummies
 # only, every fine bit has its weight in units, every segment has one unit,

@@ -333,11 +333,7 @@ proc ::avert::schematic::array {params} {
     if {$bits <= $fine} {
         error "schematic of trim8_array: bits $bits must exceed fine $fine"
     }
-    set shape {}
-    foreach key {plan_columns plan_rows} {
-        lappend shape [expr {[dict exists $params $key] ? [dict get $params $key] : ""}]
-    }
-    set plan [::avert::plan::check [::avert::plan::grid $fine [expr {$bits - $fine}] {*}$shape]]
+    set plan [::avert::plan::configured $params]
     set members [::avert::plan::members $plan]
 
     # Place the ports
