@@ -27,12 +27,13 @@ RES_LISTS := -W '0.35 0.69 1.41 2.85 5.73' -L '10 40 160 640' -mc 100
 SIZE_trim8 := -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3
 SIZE := ./avert size $(SIZE_$(CONFIG)) -data $(DATA) -jobs $(JOBS)
 
-.PHONY: all test emit emit-check netlist gds data data-check size size-check plots schematic signoff pictures doc-pictures clean
+.PHONY: all test emit emit-check netlist gds data data-check size size-check plots schematic signoff pictures doc-pictures coupling check-guard clean
 
 all: netlist gds
 
 # Run the unit tests
-test: netlist
+# The coupling test extracts the built array, so the layouts come first.
+test: netlist gds
 	tclsh tests/all.tcl $(TESTFLAGS)
 
 # Write the committed views from the configuration
@@ -74,7 +75,7 @@ plots:
 pictures: $(GDS:build/gds/%.gds=build/pictures/%.png)
 
 # Copy the pictures that doc/layout.rst shows
-doc-pictures: build/pictures/trim8_unit.png build/pictures/trim8_dummy.png
+doc-pictures: build/pictures/trim8_unit.png build/pictures/trim8_dummy.png build/pictures/trim8_array.png
 	cp $^ doc/pictures/
 
 build/pictures/%.png: build/gds/%.gds lib/avert/picture.py
@@ -111,9 +112,22 @@ build/gds/%.gds: magic/$(CONFIG)/%.tcl lib/avert/magic_build.tcl lib/avert/draw.
 		|| { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
 
+# Check that the array's VSS tap ring encloses every transistor
+ARRAY_CELL ?= trim8_array
+check-guard: build/gds/$(ARRAY_CELL).gds build/netlist/$(ARRAY_CELL).spice
+	AVERT_CELL=$(ARRAY_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) lib/avert/check_guard.tcl </dev/null >build/check-guard.log 2>&1 \
+		|| { grep '^check-guard: ' build/check-guard.log || tail -20 build/check-guard.log; exit 1; }
+	grep '^check-guard: ' build/check-guard.log
+	grep -q '^check-guard: pass$$' build/check-guard.log
+
 # Run the whole sign-off
 signoff: netlist gds emit-check data-check size-check
 	signoff run signoff/$(CONFIG).toml
+
+# Extract the array and report the switching-line coupling into OUT, FINE and VB
+coupling:
+	signoff extract signoff/$(CONFIG).toml trim8_array
+	tclsh lib/avert/coupling.tcl -netlist build/extracted/trim8_array.spice -config cfg/$(CONFIG).tcl
 
 clean:
 	rm -rf build

@@ -225,7 +225,12 @@ signoff/pending.
        The switching order keeps a spare slot beside a coarse segment.
      - plan-2.3: the plan names its spare slot (row 2, column 1, beside
        c27, c1 and c7) and checks that it shares a side with a segment.
-       Not built yet: the array layout, the fault and its extraction.
+       The fault coarse_width_doubled of signoff/trim8.toml joins the spare
+       to c7 level by level and is caught by dnl_systematic on the
+       schematic. In a copy with its patch, ``signoff run --only drc,lvs``
+       passes the array and ``signoff extract`` gives two 0.79 um devices
+       at each level of c7's stack (doc/layout.rst, Planted faults). Not
+       built yet: the fault on the extracted top.
    * - R18
      - Ten cells of the unit's outline cannot match the bias schematic's
        devices of mult 10, and drawn that way the bias takes about
@@ -299,9 +304,15 @@ signoff/pending.
      - Every OUT and FINE track is flanked by static tracks (DUMP, VSS), a
        unit's two gate lines cross VB as a symmetric pair, and the array
        emitter writes its track plan as a table.
-     - The unit leaves a band free of metal 1 from 0.53 to 5.45 um for the
-       row tracks (doc/layout.rst). Not built yet: the track table, the
-       shields and the settling and glitch runs on the extracted top.
+     - The array draws 13 tracks a row with OUT between VSS and DUMP, FINE
+       between DUMP and VSS and the gate pairs over the VB sheet, and
+       writes magic/trim8/trim8_array.tracks. layout-3.1 to 3.10 check the
+       shields, refuse a gate line beside OUT, and read the entries back
+       from the built array. ``make coupling`` on the extracted array gives
+       +0.339 fF net into OUT, -2.416 fF into FINE and -0.083 fF into VB at
+       the mid-code carry, and coupling-7.1 holds the OUT figure to a sum
+       over its capacitors. Not built yet: the settling and glitch runs on
+       the extracted top.
    * - R25
      - The build made CELL.gds from its own script alone, so a fault copy
        that patches a sub-cell would leave the parent's GDS stale, and the
@@ -345,6 +356,9 @@ signoff/pending.
      - The array emitter writes the row-track plan with a drain contact for
        every slot before any fault patch, and the decoder takes its output
        positions from it.
-     - The unit ends its output drain on a terminal, so the array draws the
-       contact. Not built yet: the track table, the decoder outputs and
-       switch_drain_open.
+     - The unit ends its output drain on a terminal, and the array draws a
+       via for every slot from a list in its script. The track table gives
+       the 72 entries (layout-3.1, layout-3.9), and switch_drain_open,
+       which deletes c16's via, fails the array's lvs. Not built yet: the
+       decoder outputs at the table's positions and the second entry of
+       switch_drain_open on the extracted top.

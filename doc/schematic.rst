@@ -141,9 +141,9 @@ LVS form instead, with the top cell as a subckt with its ports, through
 lib/avert/xschem_netlist.sh, and that signoff reads that netlist.
 
 ``make gds`` writes the Magic views into build/mag and the GDS files into
-build/gds, for trim8_unit and trim8_res, the cells that have a layout. You
-open a cell in Magic with the kit's technology from the project's root
-with::
+build/gds, for trim8_unit, trim8_dummy, trim8_res and trim8_array, the
+cells that have a layout. You open a cell in Magic with the kit's
+technology from the project's root with::
 
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/mag/trim8_unit.mag
 

@@ -84,7 +84,7 @@ test cli-3.1 {emit writes every view, each naming its command} -body {
         lappend heads [file tail $file] [string match "*avert emit -config $config -xschem $folder/x -magic $folder/m*" $line]
     }
     list [lindex $result 0] $heads
-} -result {0 {trim8_dummy.tcl 1 trim8_res.tcl 1 trim8_unit.tcl 1 trim8.sch 1 trim8.sym 1 trim8_array.sch 1 trim8_array.sym 1 trim8_bias.sch 1 trim8_bias.sym 1 trim8_decoder.sch 1 trim8_decoder.sym 1 trim8_dummy.sch 1 trim8_dummy.sym 1 trim8_ladder.sch 1 trim8_ladder.sym 1 trim8_res.sch 1 trim8_res.sym 1 trim8_unit.sch 1 trim8_unit.sym 1}}
+} -result {0 {trim8_array.tcl 1 trim8_array.tracks 1 trim8_dummy.tcl 1 trim8_res.tcl 1 trim8_unit.tcl 1 trim8.sch 1 trim8.sym 1 trim8_array.sch 1 trim8_array.sym 1 trim8_bias.sch 1 trim8_bias.sym 1 trim8_decoder.sch 1 trim8_decoder.sym 1 trim8_dummy.sch 1 trim8_dummy.sym 1 trim8_ladder.sch 1 trim8_ladder.sym 1 trim8_res.sch 1 trim8_res.sym 1 trim8_unit.sch 1 trim8_unit.sym 1}}
 
 test cli-3.2 {emitting twice gives the same bytes} -body {
     set folder [scratch twice]
@@ -102,7 +102,7 @@ test cli-3.2 {emitting twice gives the same bytes} -body {
         lappend second [read $channel]
         close $channel
     }
-    list $codes [expr {$first eq $second && [llength $first] == 19}]
+    list $codes [expr {$first eq $second && [llength $first] == 21}]
 } -result {{0 0} 1}
 
 test cli-3.3 {a failed write leaves no partial views} -body {

@@ -8,6 +8,8 @@ configure -tmpdir [file join $root build tests]
 package require avert::config
 package require avert::layout
 package require avert::emit
+package require avert::plan
+package require avert::tracks
 
 set params [::avert::config::read [file join $root cfg trim8.tcl]]
 set header "written by layout.test"
@@ -194,5 +196,196 @@ test layout-2.3 {a 3 by 3 tile of units and dummies is clean in Magic's full DRC
 } -cleanup {
     file delete -force $folder
 } -result {{tile: 0 errors, 9 cells}}
+
+# Read the placed slots and the labels of a built array
+proc array_view {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator
+    set scale [expr {0.01 * $numerator / $denominator}]
+    set slots [dict create]
+    foreach {- cell name x y} [regexp -all -inline -line \
+            {^use (\S+) +(\S+).*\n.*\ntransform 1 0 (-?\d+) 0 1 (-?\d+)$} $text] {
+        dict set slots $name [list $cell [expr {$x * $scale}] [expr {$y * $scale}]]
+    }
+    set labels {}
+    foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $text] {
+        lappend labels [list $name $layer [expr {$x0 * $scale}] [expr {($y0 + $y1) * $scale / 2.0}]]
+    }
+    return [list $slots $labels]
+}
+
+# List the entry labels that a table and a layout disagree on
+# An entry sits on metal 2 at the array's left edge, at the height of its
+# track's centre in its row.
+proc entry_mismatches {entries labels height rows} {
+    set wanted {}
+    foreach entry $entries {
+        lassign $entry net row index centre
+        lappend wanted [format "%s %.3f" $net [expr {0.9 + ($rows - 1 - $row) * $height + $centre}]]
+    }
+    set found {}
+    foreach label $labels {
+        lassign $label name layer x y
+        if {$layer eq "metal2" && abs($x) < 1e-6} {
+            lappend found [format "%s %.3f" $name $y]
+        }
+    }
+    set missing {}
+    foreach item [lsort $wanted] {
+        if {$item ni $found} {lappend missing "table $item"}
+    }
+    foreach item [lsort $found] {
+        if {$item ni $wanted} {lappend missing "layout $item"}
+    }
+    return $missing
+}
+
+test layout-3.1 {the track plan gives 72 entries for 68 lines, the two-row lines twice} -body {
+    progress "array track plan"
+    set plan [::avert::plan::configured $params]
+    set entries [::avert::tracks::entries [::avert::tracks::rows $plan]]
+    set counts [dict create]
+    foreach entry $entries {
+        dict incr counts [lindex $entry 0]
+    }
+    set twice {}
+    dict for {net count} $counts {
+        if {$count > 1} {lappend twice $net:$count}
+    }
+    list [llength $entries] [dict size $counts] [lsort $twice]
+} -result {72 68 {F2:2 F2B:2 F4:2 F4B:2}}
+
+test layout-3.2 {every OUT and FINE track lies between static tracks} -body {
+    set rows [::avert::tracks::rows [::avert::plan::configured $params]]
+    set bad {}
+    set outputs 0
+    dict for {row tracks} $rows {
+        set nets [list VSS {*}[lmap track $tracks {lindex $track 1}]]
+        for {set position 1} {$position < [llength $nets]} {incr position} {
+            if {[lindex $nets $position] in {OUT FINE}} {
+                incr outputs
+                foreach side {-1 1} {
+                    if {[lindex $nets [expr {$position + $side}]] ni {VSS VDD}} {
+                        lappend bad "$row [lindex $nets $position]"
+                    }
+                }
+            }
+        }
+    }
+    list $outputs $bad
+} -result {14 {}}
+
+test layout-3.3 {a stack that puts a gate line beside OUT fails the emitter and writes nothing} -setup {
+    set saved $::avert::tracks::stack
+    set ::avert::tracks::stack [lreplace $saved 24 26]
+    set folder [scratch shield]
+} -body {
+    set code [catch {::avert::emit::run $params $folder/x $folder/m $header} message]
+    list $code $message [contents $folder]
+} -cleanup {
+    set ::avert::tracks::stack $saved
+    file delete -force $folder
+} -result {1 {array tracks: row 1 puts OUT beside CB24 with no shield} {}}
+
+test layout-3.4 {OUT on the top track lies beside the unit's pad row and fails} -setup {
+    set saved $::avert::tracks::stack
+    set ::avert::tracks::stack [list {*}[lrange $saved 0 35] out 5.52 5.60]
+} -body {
+    ::avert::tracks::rows [::avert::plan::configured $params]
+} -cleanup {
+    set ::avert::tracks::stack $saved
+} -returnCodes error -result {array tracks: row 1 puts OUT beside the pad row with no shield}
+
+test layout-3.5 {a line whose complement is not just above it fails} -body {
+    ::avert::tracks::check {3 {{0 C5 0.56 0.82} {1 VSS 0.96 1.22} {2 CB5 1.36 1.62}}}
+} -returnCodes error -result {array tracks: row 3 puts C5 on a track that CB5 does not lie just above}
+
+test layout-3.5.1 {a complement with no line below it fails} -body {
+    ::avert::tracks::check {3 {{0 CB5 0.56 0.82} {1 C5 0.96 1.22}}}
+} -returnCodes error -result {array tracks: row 3 puts CB5 on a track with no partner line just below}
+
+test layout-3.6 {a row with more lines than gate tracks fails} -setup {
+    set saved $::avert::tracks::stack
+    set ::avert::tracks::stack [lrange $saved 6 end]
+} -body {
+    ::avert::tracks::rows [::avert::plan::configured $params]
+} -cleanup {
+    set ::avert::tracks::stack $saved
+} -returnCodes error -result {array tracks: row 1 needs 8 gate lines (C27 CB27 C3 CB3 C12 CB12 C24 CB24) and a row holds 6 gate tracks}
+
+test layout-3.7 {tracks 0.13 um apart fail and 0.14 um apart pass} -body {
+    set near [catch {::avert::tracks::check {2 {{0 VSS 0.56 0.82} {1 VSS 0.95 1.21}}}} message]
+    set apart [catch {::avert::tracks::check {2 {{0 VSS 0.56 0.82} {1 VSS 0.96 1.22}}}}]
+    list $near $message $apart
+} -result {1 {array tracks: row 2 track 1 lies 0.130 um from the track below, closer than 0.14 um} 0}
+
+test layout-3.8 {the track table reads back, and a garbled or missing table fails} -body {
+    set folder [scratch table]
+    set path [file join $folder trim8_array.tracks]
+    set channel [open $path w]
+    puts -nonewline $channel [::avert::tracks::table $params $header]
+    close $channel
+    set table [::avert::tracks::read_table $path]
+    set channel [open $path a]
+    puts $channel "entry C5 three 0 0.690"
+    close $channel
+    catch {::avert::tracks::read_table $path} garbled
+    catch {::avert::tracks::read_table [file join $folder none.tracks]} missing
+    list [llength [dict get $table tracks]] [llength [dict get $table entries]] \
+        [regsub {^.*/} $garbled {}] [regsub {^.*/} $missing {}]
+} -cleanup {
+    file delete -force $folder
+} -result {156 72 {trim8_array.tracks:236: an entry line is NET ROW INDEX CENTRE, got 'entry C5 three 0 0.690'} {none.tracks is missing}}
+
+test layout-3.9 {the built array puts each slot where the plan does and each entry where the table does} -constraints magic -body {
+    progress "building the array with Magic"
+    set folder [scratch array]
+    foreach cell {trim8_unit trim8_dummy trim8_array} {
+        set script [file join $folder $cell.tcl]
+        set channel [open $script w]
+        puts -nonewline $channel [::avert::layout::text $cell $params $header]
+        close $channel
+        lassign [build $cell $script $folder] width height
+        dict set size $cell [list $width $height]
+    }
+    lassign [dict get $size trim8_unit] width height
+    lassign [array_view [file join $folder mag trim8_array.mag]] slots labels
+
+    # Check each slot's name, cell and corner
+    set plan [::avert::plan::configured $params]
+    set misplaced {}
+    foreach instance [::avert::plan::instances $plan] {
+        lassign $instance name cell row column
+        set x [format %.3f [expr {2.1 + $column * $width}]]
+        set y [format %.3f [expr {0.9 + (11 - $row) * $height}]]
+        if {![dict exists $slots $name]} {
+            lappend misplaced "$name missing"
+            continue
+        }
+        lassign [dict get $slots $name] built_cell built_x built_y
+        if {$built_cell ne $cell || [format %.3f $built_x] ne $x || [format %.3f $built_y] ne $y} {
+            lappend misplaced "$name $built_cell $built_x $built_y"
+        }
+    }
+
+    # Check the entries both ways
+    set path [file join $folder trim8_array.tracks]
+    set channel [open $path w]
+    puts -nonewline $channel [::avert::tracks::table $params $header]
+    close $channel
+    set entries [dict get [::avert::tracks::read_table $path] entries]
+    list [dict size $slots] $misplaced [entry_mismatches $entries $labels $height 12] \
+        [dict get $size trim8_array]
+} -result {72 {} {} {100.56 73.92}}
+
+test layout-3.10 {a table with one entry moved disagrees with the built array} -constraints magic -body {
+    set moved [lreplace $entries 0 0 [lreplace [lindex $entries 0] 3 3 1.090]]
+    entry_mismatches $moved $labels $height 12
+} -cleanup {
+    file delete -force $folder
+} -result {{table C27 61.590} {layout C27 61.190}}
 
 cleanupTests

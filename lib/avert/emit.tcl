@@ -30,6 +30,10 @@ proc ::avert::emit::run {params xschem_dir magic_dir header} {
             [::avert::layout::text $cell $params $header]
     }
 
+    # Add the array's track table
+    package require avert::tracks
+    lappend files [file join $magic_dir trim8_array.tracks] [::avert::tracks::table $params $header]
+
     return [::avert::files::write_all $files]
 }
 

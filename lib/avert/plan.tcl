@@ -131,6 +131,27 @@ proc ::avert::plan::configured {params} {
     return [grid $fine [expr {[dict get $params bits] - $fine}] {*}$shape]
 }
 
+# Name every slot's instance
+# Returns a list of {name cell row column role}.
+proc ::avert::plan::instances {plan} {
+    set used [dict create]
+    set found {}
+    foreach slot [dict get $plan slots] {
+        lassign $slot row column role
+        if {$role in {dummy spare}} {
+            lappend found [list XD${row}_$column trim8_dummy $row $column $role]
+            continue
+        }
+        dict incr used $role
+        set name [string toupper X$role]
+        if {[string match f* $role]} {
+            append name _[dict get $used $role]
+        }
+        lappend found [list $name trim8_unit $row $column $role]
+    }
+    return $found
+}
+
 # Check a plan and return it
 # Every slot of the grid is given once with a role, the ring holds dummies
 # only, every fine bit has its weight in units, every segment has one unit,

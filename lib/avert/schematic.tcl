@@ -348,21 +348,15 @@ proc ::avert::schematic::array {params} {
     set lines [ports $ports -400]
 
     # Place every slot where the plan puts it
-    set used [dict create]
-    foreach slot [dict get $plan slots] {
-        lassign $slot row column role
+    foreach slot [::avert::plan::instances $plan] {
+        lassign $slot name cell row column role
         set x [expr {400 + 360 * $column}]
         set y [expr {200 * $row}]
-        if {$role in {dummy spare}} {
-            lappend lines {*}[instance trim8_dummy $params XD${row}_$column $x $y VSS]
+        if {$cell eq "trim8_dummy"} {
+            lappend lines {*}[instance trim8_dummy $params $name $x $y VSS]
             continue
         }
         lassign [role_nets $role] on off drain
-        dict incr used $role
-        set name [string toupper X$role]
-        if {[string match f* $role]} {
-            append name _[dict get $used $role]
-        }
         lappend lines {*}[instance trim8_unit $params $name $x $y \
             [list VB VCAS $on $off $drain VDD VSS]]
     }

@@ -1,0 +1,6 @@
+# Guard case: two closed rings, only the left one labelled
+source [file join [file dirname [info script]] ring.tcl]
+ring::fets {{2 2} {5 2} {13 2}}
+ring::draw 0 0 8 5
+ring::draw 10 0 18 5
+ring::vss 3 0 5 0.3

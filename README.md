@@ -22,7 +22,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, and ngspice, xschem, Magic,
 
 To run one file or some of its tests, you give the runner tcltest's own options -file, -notfile, -match and -skip, each a list of glob patterns, as in `tclsh tests/all.tcl -file settling.test -match 'settling-2.*'` or `make test TESTFLAGS="-file settling.test -match 'settling-2.*'"`. Tests that -match or -skip leave out are reported as not selected, while a test skipped by a constraint still fails the run, and so does a selection that runs no test.
 
-`bash .ci/run` does all of it on a clean clone, one step at a time with the time of each: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, characterises the devices again (`make data-check`), sizes trim8 again (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
+`bash .ci/run` does all of it on a clean clone, one step at a time with the time of each: it installs the Debian packages above, gives xschem a $HOME/.xschem folder, runs `make test` and `make plots`, builds every view from source, runs `make check-guard` and `make coupling` on the built array, characterises the devices again (`make data-check`), sizes trim8 again (`make size-check`), runs `signoff run signoff/trim8.toml` whole and prints signoff/pending.
 
 ## Example session
 
@@ -80,7 +80,9 @@ The real jobs take longer. `make data` characterises the three devices at four c
 |---|---|---|
 | `./avert characterise -device nfet_01v8 -L {1 2 4 8} -mc 40 -seed 7` | writes gm/ID, mismatch and Pelgrom fit tables under build/data/sky130/ (doc/characterise.rst) | built |
 | `./avert size -bits 8 -fine 3 -coarse 5 -iunit 20n -dnl 0.5 -sigma 3 -out cfg/trim8.tcl` | sizes the unit source and unit resistor for the carry budget and the block yield, confirms them by Monte Carlo, sizes the bias block (doc/bias.rst), estimates the noise and writes the configuration (doc/size.rst); with `-noise 100u` it also looks for the least-area change that meets a noise limit (doc/noise.rst) | built |
-| `./avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, and the Magic Tcl layouts of trim8_unit, trim8_dummy and trim8_res (doc/layout.rst) | schematics built, layouts of the unit, the dummy and the resistor built, other layouts open |
+| `./avert emit -config cfg/trim8.tcl -xschem xschem/trim8 -magic magic/trim8` | writes the xschem schematic and symbol of every trim8 cell, the Magic Tcl layouts of trim8_unit, trim8_dummy, trim8_res and trim8_array, and the array's track table magic/trim8/trim8_array.tracks (doc/layout.rst) | schematics built, layouts of the unit, the dummy, the resistor and the array built, other layouts open |
+| `make check-guard` | checks that one VSS-labelled p+ tap ring encloses every transistor of the built array with no gap (doc/layout.rst, Guard ring) | built |
+| `make coupling` | extracts the array and reports the charge that the decoder lines switching at the mid-code carry put on OUT, FINE and VB, against the 2 fF budget on OUT (doc/layout.rst) | built |
 | `make signoff CONFIG=trim8` | builds netlists and GDS from the emitted views and runs the sign-off, with the unit, bias, linearity, settling and noise benches (doc/linearity.rst, doc/settling.rst, doc/noise.rst) | built |
 
 `./avert help`, `./avert COMMAND -help` and `./avert COMMAND --help` print a command's options with their defaults. `make data` characterises nfet_01v8, pfet_01v8 and res_xhigh_po at every corner with the project's standard lists and rewrites the committed tables in data/sky130. `make size` runs `avert size` for trim8 and rewrites cfg/trim8.tcl, and `make emit` draws the committed views from it. Every emitted file starts with a line that names the command that wrote it, so you can emit again and compare.
