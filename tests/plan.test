@@ -420,4 +420,12 @@ test plan-8.6 {emit with a plan of 4 columns by 10 rows writes the same array as
     file delete -force $folder
 } -result {{0 0} 1}
 
+test plan-8.1 {a unit role names its gate line, the complement and its drain} -body {
+    list [::avert::plan::nets c16] [::avert::plan::nets f4]
+} -result {{C16 CB16 OUT} {F4 F4B FINE}}
+
+test plan-8.2 {a dummy or a spare has no nets} -body {
+    ::avert::plan::nets spare
+} -returnCodes error -result {unknown array role 'spare'}
+
 cleanupTests

@@ -152,6 +152,17 @@ proc ::avert::plan::instances {plan} {
     return $found
 }
 
+# Name the nets of one unit role: its gate line, the complement and its drain
+proc ::avert::plan::nets {role} {
+    if {[regexp {^f(\d+)$} $role -> weight]} {
+        return [list F$weight F${weight}B FINE]
+    }
+    if {[regexp {^c(\d+)$} $role -> segment]} {
+        return [list C$segment CB$segment OUT]
+    }
+    error "unknown array role '$role'"
+}
+
 # Check a plan and return it
 # Every slot of the grid is given once with a role, the ring holds dummies
 # only, every fine bit has its weight in units, every segment has one unit,

@@ -313,17 +313,6 @@ proc ::avert::schematic::dummy {params} {
     return [list {*}[ports {iopin VSS} -230] {*}$lines]
 }
 
-# Name the gate nets of one array role
-proc ::avert::schematic::role_nets {role} {
-    if {[regexp {^f(\d+)$} $role -> weight]} {
-        return [list F$weight F${weight}B FINE]
-    }
-    if {[regexp {^c(\d+)$} $role -> segment]} {
-        return [list C$segment CB$segment OUT]
-    }
-    error "unknown array role '$role'"
-}
-
 # Draw the unit array from its plan
 proc ::avert::schematic::array {params} {
     variable label_count 0
@@ -356,7 +345,7 @@ proc ::avert::schematic::array {params} {
             lappend lines {*}[instance trim8_dummy $params $name $x $y VSS]
             continue
         }
-        lassign [role_nets $role] on off drain
+        lassign [::avert::plan::nets $role] on off drain
         lappend lines {*}[instance trim8_unit $params $name $x $y \
             [list VB VCAS $on $off $drain VDD VSS]]
     }

@@ -32,17 +32,6 @@ namespace eval ::avert::tracks {
     variable frame {left 2.1 bottom 0.9}
 }
 
-# Name the gate lines of one array role
-proc ::avert::tracks::lines {role} {
-    if {[regexp {^f(\d+)$} $role -> weight]} {
-        return [list F$weight F${weight}B]
-    }
-    if {[regexp {^c(\d+)$} $role -> segment]} {
-        return [list C$segment CB$segment]
-    }
-    return {}
-}
-
 # Give every row its tracks
 # Returns a dict from row to a list of {index net bottom top}. A row of
 # dummies keeps the same tracks, all on VSS.
@@ -60,17 +49,16 @@ proc ::avert::tracks::rows {plan} {
     }
     foreach slot [dict get $plan slots] {
         lassign $slot row column role
-        set pair [lines $role]
-        if {$pair eq ""} {
+        if {$role in {dummy spare}} {
             continue
         }
+        lassign [::avert::plan::nets $role] on off drain
         set row_lines [dict get $found $row lines]
-        if {[lindex $pair 0] ni $row_lines} {
-            dict set found $row lines [concat $row_lines $pair]
+        if {$on ni $row_lines} {
+            dict set found $row lines [concat $row_lines $on $off]
         }
         dict set found $row dump VDD
-        dict set found $row [expr {[string match f* $role] ? "fine" : "out"}] \
-            [expr {[string match f* $role] ? "FINE" : "OUT"}]
+        dict set found $row [string tolower $drain] $drain
     }
 
     # Fill the stack bottom up
@@ -184,12 +172,12 @@ proc ::avert::tracks::joins {plan} {
     set found {}
     foreach instance [::avert::plan::instances $plan] {
         lassign $instance name cell row column role
-        lassign [lines $role] on off
-        if {$on eq ""} {
+        if {$cell ne "trim8_unit"} {
             continue
         }
+        lassign [::avert::plan::nets $role] on off drain
         lappend found [list $name ON $on] [list $name ONB $off] [list $name DUMP VDD] \
-            [list $name OUT [expr {[string match f* $role] ? "FINE" : "OUT"}]]
+            [list $name OUT $drain]
     }
     return $found
 }
